@@ -1,0 +1,33 @@
+* Full-converter fixture: supplies, references, clock, output loads
+
+.include ../spice/tyrwin.spice
+
+.param tclk={1/fclk}
+.param tedge=10n
+
+vdd vdd 0 {vdd}
+
+* references through 10 Ohm
+vrefh refh_src 0 {vrefh}
+rrefh refh_src refh 10
+vrefl refl_src 0 {vrefl}
+rrefl refl_src refl 10
+
+* 50 MHz clock through 50 Ohm, 100 ps edges, first rising edge at tedge
+vclk clk_src 0 pulse(0 {vdd} {tedge-50p} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_src clk 50
+
+* input through the 500 Ohm drive of the datasheet
+rin vin_src vin 500
+
+* power-down pin through 50 Ohm
+rpd pd_src pd 50
+
+xdut vin refh refl clk pd d3 d2 d1 d0 ready vdd 0 tyrwin
+
+* each output drives one standard-cell input
+xload0 d0 0 0 vdd vdd d0_load sky130_fd_sc_hd__inv_1
+xload1 d1 0 0 vdd vdd d1_load sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vdd vdd d2_load sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vdd vdd d3_load sky130_fd_sc_hd__inv_1
+xloadr ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
