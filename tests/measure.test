@@ -1,0 +1,162 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+foreach script {linearity func wakeup power sine} {
+    source [file join $root measure $script.tcl]
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc ramp {name} {
+    set conversions {}
+    set handle [open [case $name]]
+    foreach line [split [string trim [read $handle]] \n] {
+        lappend conversions $line
+    }
+    close $handle
+    return $conversions
+}
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+customMatch near {apply {{expected actual} {
+    foreach e $expected a $actual {
+        if {$a eq "" || $e eq "" || abs($a - $e) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# DNL and INL extractor
+
+test linearity-known-transitions {a ramp with known transitions} -body {
+    set levels [linearity::transitions [ramp ramp_known.txt]]
+    list [lindex $levels 0] [lindex $levels 4] [lindex $levels 9] [lindex $levels 14]
+} -match near -result {0.787 0.855 0.925 1.011}
+
+test linearity-known-dnl {DNL of the known ramp, code by code} -body {
+    set dnl [linearity::dnl [linearity::transitions [ramp ramp_known.txt]]]
+    list [lindex $dnl 3] [lindex $dnl 4] [lindex $dnl 8] [lindex $dnl 9] [lindex $dnl 0] [linearity::worst $dnl]
+} -match near -result {0.25 -0.25 -0.375 0.375 0.0 0.375}
+
+test linearity-known-inl {INL of the known ramp against the ideal transitions} -body {
+    set inl [linearity::inl [linearity::transitions [ramp ramp_known.txt]]]
+    list [lindex $inl 0] [lindex $inl 4] [lindex $inl 9] [linearity::worst $inl]
+} -match near -result {-0.0625 0.1875 -0.4375 0.4375}
+
+test linearity-swapped {a swapped transition shows as a missing code} -body {
+    set dnl [linearity::dnl [linearity::transitions [ramp ramp_swapped.txt]]]
+    list [lindex $dnl 5] [expr {[linearity::worst $dnl] > 0.5}]
+} -match near -result {-1.0 1}
+
+test linearity-order-a {worst step first +6 mV, then -8 mV} -body {
+    linearity::worst [linearity::dnl [linearity::transitions [ramp ramp_order_a.txt]]]
+} -match near -result 0.5
+
+test linearity-order-b {worst step first -8 mV, then +6 mV} -body {
+    linearity::worst [linearity::dnl [linearity::transitions [ramp ramp_order_b.txt]]]
+} -match near -result 0.5
+
+test linearity-truncated {a ramp cut before the last transition fails} -body {
+    linearity::transitions [ramp ramp_truncated.txt]
+} -returnCodes error -match glob -result {*ends before transition 12*}
+
+test linearity-empty {no data fails} -body {
+    linearity::transitions {}
+} -returnCodes error -result {no ramp data}
+
+test linearity-falling {a ramp that does not rise fails} -body {
+    linearity::transitions [lreverse [ramp ramp_known.txt]]
+} -returnCodes error -match glob -result {ramp input does not rise*}
+
+# Table reader and code readout
+
+test table-missing {a missing table fails} -body {
+    adc::read_table [case no_such_table.txt]
+} -returnCodes error -match glob -result {no such table*}
+
+test table-garbled {a non-numeric field fails} -body {
+    adc::read_table [case table_garbled.txt]
+} -returnCodes error -match glob -result {*line 22: not a number: n/a}
+
+test table-cut {a row cut short fails} -body {
+    adc::read_table [case table_cut.txt]
+} -returnCodes error -match glob -result {*has 3 fields, expected 7}
+
+test table-header {a table without its header fails} -body {
+    adc::read_table [case table_header.txt]
+} -returnCodes error -match glob -result {*header does not start with time}
+
+test codes-registered {codes read after each edge, bit order and unknown bit} -body {
+    lrange [adc::registered_codes [adc::read_table [case codes_wakeup.txt]] 1.8] 0 8
+} -result {0 0 8 -1 5 6 7 7 8}
+
+test codes-ideal {ideal codes at the window's ends and middle} -body {
+    list [adc::ideal_code 0.700] [adc::ideal_code 0.780] [adc::ideal_code 0.908] [adc::ideal_code 1.020] [adc::ideal_code 1.100]
+} -result {0 0 8 15 15}
+
+# Function bench
+
+test func-known {fifteen of sixteen levels, level 14 read as 15 once} -body {
+    func::levels_correct [lrange [adc::conversions [adc::read_table [case codes_func.txt]] 1.8] 10 end]
+} -result 15
+
+test func-one-conversion {a level converted only once does not count} -body {
+    func::levels_correct {{0.780 0} {0.796 1} {0.796 1}}
+} -result 1
+
+# Wake-up
+
+test wakeup-known {an early code equal to the settled one does not count} -body {
+    wakeup::cycles [adc::registered_codes [adc::read_table [case codes_wakeup.txt]] 1.8]
+} -result 9
+
+test wakeup-unsettled {a record without 20 settled codes fails} -body {
+    wakeup::cycles [adc::registered_codes [adc::read_table [case codes_unsettled.txt]] 1.8]
+} -returnCodes error -match glob -result {*holds for only 11 codes*}
+
+test wakeup-short {fewer than 20 codes fail} -body {
+    wakeup::cycles {8 8 8}
+} -returnCodes error -match glob -result {only 3 codes*}
+
+# Sine
+
+test sine-order-a {errors +1 then -2} -body {
+    sine::max_error [adc::conversions [adc::read_table [case sine_order_a.txt]] 1.8]
+} -result 2
+
+test sine-order-b {errors -2 then +1} -body {
+    sine::max_error [adc::conversions [adc::read_table [case sine_order_b.txt]] 1.8]
+} -result 2
+
+test sine-unknown {an unknown code is a full-scale error} -body {
+    sine::max_error {{0.908 8} {0.908 -1}}
+} -result 16
+
+# Power
+
+test power-known {three sources, REFL negative} -body {
+    set terms [power::terms_mw [power::read_supplies [case supplies_known.txt]]]
+    list [dict get $terms vdd] [dict get $terms refh] [dict get $terms refl]
+} -match near -result {0.9 0.065792 -0.049408}
+
+test power-missing {a missing source fails} -body {
+    power::read_supplies [case supplies_missing.txt]
+} -returnCodes error -match glob -result {*no line for refl}
+
+test power-garbled {a garbled line fails} -body {
+    power::read_supplies [case supplies_garbled.txt]
+} -returnCodes error -match glob -result {*bad line*}
+
+test power-absent {a missing file fails} -body {
+    power::read_supplies [case no_such_file.txt]
+} -returnCodes error -match glob -result {no such file*}
+
+cleanupTests
