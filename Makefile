@@ -29,5 +29,11 @@ signoff: all
 
 check: all test signoff
 
+# the 6.5 MHz sine at tt: codes printed and plotted
+SINE_RUN := $(BUILD)/signoff/tyrwin.sim.sine/spec/sine/tt
+sim: all
+	signoff sim signoff/tyrwin.toml sine --corner tt
+	$(TCLSH) scripts/plot_codes.tcl $(SINE_RUN)/codes.txt 1.8 11 100 $(BUILD)/sine_tt.png
+
 clean:
 	rm -rf $(BUILD)

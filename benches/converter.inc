@@ -25,9 +25,10 @@ rpd pd_src pd 50
 
 xdut vin refh refl clk pd d3 d2 d1 d0 ready vdd 0 tyrwin
 
-* each output drives one standard-cell input
-xload0 d0 0 0 vdd vdd d0_load sky130_fd_sc_hd__inv_1
-xload1 d1 0 0 vdd vdd d1_load sky130_fd_sc_hd__inv_1
-xload2 d2 0 0 vdd vdd d2_load sky130_fd_sc_hd__inv_1
-xload3 d3 0 0 vdd vdd d3_load sky130_fd_sc_hd__inv_1
-xloadr ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
+* each output drives one standard-cell input, on its own supply so that it is not counted
+vload vload 0 {vdd}
+xload0 d0 0 0 vload vload d0_load sky130_fd_sc_hd__inv_1
+xload1 d1 0 0 vload vload d1_load sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vload vload d2_load sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vload vload d3_load sky130_fd_sc_hd__inv_1
+xloadr ready 0 0 vload vload ready_load sky130_fd_sc_hd__inv_1
