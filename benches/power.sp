@@ -17,6 +17,7 @@ meas tran refl_a avg i(vrefl) from=210n to=810n
 echo "vdd $&vdd_v $&vdd_a" > supplies.txt
 echo "refh $&refh_v $&refh_a" >> supplies.txt
 echo "refl $&refl_v $&refl_a" >> supplies.txt
+rusage time
 .endc
 
 .end

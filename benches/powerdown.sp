@@ -12,6 +12,7 @@ tran 0.1n 210n
 meas tran idd_a avg i(vdd) from=110n to=210n
 let idd_ua = -1e6 * idd_a
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 
 .end

@@ -12,6 +12,7 @@ set wr_vecnames
 save v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
 tran 0.1n 2242n
 wrdata codes.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
+rusage time
 .endc
 
 .end

@@ -11,6 +11,7 @@ set wr_vecnames
 save v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
 tran 0.1n 822n
 wrdata codes.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
+rusage time
 .endc
 
 .end
