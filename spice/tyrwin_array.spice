@@ -1,0 +1,101 @@
+* TYRWIN preamplifier array
+
+.subckt tyrwin_array VH T1 T2 T3 T4 T5 T6 T7 T8 VBN PDB
++ O01P O02P O03P O04P O05P O06P O07P O08P O09P O10P O11P O12P O13P O14P O15P
++ O01N O02N O03N O04N O05N O06N O07N O08N O09N O10N O11N O12N O13N O14N O15N
++ VDD VSS
+
+* dummy units, tails off
+xdummy1 VSS VSS DUMMY1P DUMMY1N VSS VSS VDD VSS tyrwin_preamp
+xdummy2 VSS VSS DUMMY2P DUMMY2N VSS VSS VDD VSS tyrwin_preamp
+
+* input pairs, pair j gives crossing 2j-1
+xpair1 VH T1 O01P O01N VBN PDB VDD VSS tyrwin_preamp
+xpair2 VH T2 O03P O03N VBN PDB VDD VSS tyrwin_preamp
+xpair3 VH T3 O05P O05N VBN PDB VDD VSS tyrwin_preamp
+xpair4 VH T4 O07P O07N VBN PDB VDD VSS tyrwin_preamp
+xpair5 VH T5 O09P O09N VBN PDB VDD VSS tyrwin_preamp
+xpair6 VH T6 O11P O11N VBN PDB VDD VSS tyrwin_preamp
+xpair7 VH T7 O13P O13N VBN PDB VDD VSS tyrwin_preamp
+xpair8 VH T8 O15P O15N VBN PDB VDD VSS tyrwin_preamp
+
+* averaging network
+* Each 16 kOhm averaging resistor (about the load) is split in two, and its midpoint
+* gives the even crossing between two pairs.
+xravg1 O01P O02P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg2 O02P O03P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg3 O01N O02N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg4 O02N O03N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg5 O03P O04P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg6 O04P O05P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg7 O03N O04N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg8 O04N O05N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg9 O05P O06P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg10 O06P O07P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg11 O05N O06N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg12 O06N O07N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg13 O07P O08P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg14 O08P O09P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg15 O07N O08N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg16 O08N O09N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg17 O09P O10P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg18 O10P O11P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg19 O09N O10N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg20 O10N O11N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg21 O11P O12P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg22 O12P O13P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg23 O11N O12N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg24 O12N O13N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg25 O13P O14P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg26 O14P O15P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg27 O13N O14N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+
+* end termination
+* About 54 kOhm from each end node to the opposite output of the far end. We set the
+* value on the array sweep at tt, ss and ff, together with the ladder's end sections,
+* because a resistor to the common mode cannot move an end crossing.
+xrterm1 O01P O15N VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
+xrterm2 O01N O15P VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
+
+* estimated wire loads, outputs along the array and taps from the ladder
+CWO01P O01P VSS 10f
+CWO01N O01N VSS 10f
+CWO02P O02P VSS 10f
+CWO02N O02N VSS 10f
+CWO03P O03P VSS 10f
+CWO03N O03N VSS 10f
+CWO04P O04P VSS 10f
+CWO04N O04N VSS 10f
+CWO05P O05P VSS 10f
+CWO05N O05N VSS 10f
+CWO06P O06P VSS 10f
+CWO06N O06N VSS 10f
+CWO07P O07P VSS 10f
+CWO07N O07N VSS 10f
+CWO08P O08P VSS 10f
+CWO08N O08N VSS 10f
+CWO09P O09P VSS 10f
+CWO09N O09N VSS 10f
+CWO10P O10P VSS 10f
+CWO10N O10N VSS 10f
+CWO11P O11P VSS 10f
+CWO11N O11N VSS 10f
+CWO12P O12P VSS 10f
+CWO12N O12N VSS 10f
+CWO13P O13P VSS 10f
+CWO13N O13N VSS 10f
+CWO14P O14P VSS 10f
+CWO14N O14N VSS 10f
+CWO15P O15P VSS 10f
+CWO15N O15N VSS 10f
+CWT1 T1 VSS 15f
+CWT2 T2 VSS 15f
+CWT3 T3 VSS 15f
+CWT4 T4 VSS 15f
+CWT5 T5 VSS 15f
+CWT6 T6 VSS 15f
+CWT7 T7 VSS 15f
+CWT8 T8 VSS 15f
+
+.ends tyrwin_array
