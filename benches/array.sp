@@ -85,6 +85,7 @@ foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 end
 echo "err_max_mv = $&errmax"
 echo "gain_min = $&gainmin"
+rusage time
 .endc
 
 .end

@@ -72,6 +72,7 @@ let f_peak_mhz = vecmax(real(frequency) * at_peak) / 1e6
 echo peak_gain_db = $&peak_gain_db
 echo dc_gain_db = $&dc_gain_db
 echo f_peak_mhz = $&f_peak_mhz
+rusage time
 .endc
 
 .end

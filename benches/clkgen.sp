@@ -76,6 +76,7 @@ let ts_ns = (tstb - tclk) * 1e9
 let tphi_ns = (tphi - tclk) * 1e9
 let tstb_fall_ns = (tstbf - tclkf) * 1e9
 print ts_ns tphi_ns tstb_fall_ns
+rusage time
 .endc
 
 .end

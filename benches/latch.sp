@@ -61,6 +61,7 @@ let energy_fj = -charge_rise * $&supply * 1e15
 let energy_fall_fj = -charge_fall * $&supply * 1e15
 print energy_fj
 print energy_fall_fj
+rusage time
 .endc
 
 .end

@@ -49,6 +49,7 @@ end
 
 let offset_mv = (low + high) / 2 * 1e3
 print offset_mv
+rusage time
 .endc
 
 .end

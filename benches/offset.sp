@@ -65,6 +65,7 @@ foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let offset = (x$k - $&refl - $k * $&step) * 1000
   echo "os$k = $&offset"
 end
+rusage time
 .endc
 
 .end

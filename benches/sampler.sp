@@ -124,6 +124,7 @@ foreach n 1 2 3
   let index = index + 1
 end
 echo "tau_ns = $&taumax"
+rusage time
 .endc
 
 .end

@@ -71,6 +71,7 @@ echo i_tail_ua = $&i_tail_ua
 echo idd_bias_ua = $&idd_bias_ua
 echo idd_pd_ua = $&idd_pd_ua
 echo i_tail_ramp_ua = $&i_tail_ramp_ua
+rusage time
 .endc
 
 .end
