@@ -16,9 +16,11 @@ rpd pdsrc pd 50
 
 xdut clk pd phi phib stb cke pdb vdd vss tyrwin_clkgen
 
-* sampler gates and wire
-cphi phi 0 18f
-cphib phib 0 18f
+* the sampler on its switch gates, VH carrying the array's gates
+vin vinsrc 0 0.9
+rin vinsrc vin 500
+xsampler vin vh phi phib vdd vss tyrwin_sampler
+cgates vh 0 350f
 
 * encoder clock pins and wire
 ccke cke 0 40f
@@ -46,7 +48,7 @@ xlatch15 cm cm stb pdb q15 vload vss tyrwin_latch
 
 .control
 set num_threads=1
-save v(clk) v(phi) v(phib) v(stb) v(cke) v(pdb) i(vdd)
+save v(clk) v(phi) v(phib) v(vh) v(stb) v(cke) v(pdb) i(vdd)
 tran 10p 200n
 
 * power-down current over five cycles with CLK running
@@ -70,12 +72,14 @@ print cke_first_ns
 meas tran tclk when v(clk)=$&half rise=8
 meas tran tstb when v(stb)=$&half rise=2
 meas tran tphi when v(phi)=$&half fall=2 from=126n
+meas tran tphib when v(phib)=$&half rise=2 from=126n
 meas tran tclkf when v(clk)=$&half fall=8
 meas tran tstbf when v(stb)=$&half fall=2
 let ts_ns = (tstb - tclk) * 1e9
 let tphi_ns = (tphi - tclk) * 1e9
 let tstb_fall_ns = (tstbf - tclkf) * 1e9
-print ts_ns tphi_ns tstb_fall_ns
+let tphib_ns = (tphib - tclk) * 1e9
+print ts_ns tphi_ns tphib_ns tstb_fall_ns
 rusage time
 .endc
 

@@ -5,25 +5,26 @@
 * power-down released before the first clock edge
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 
-* samples 0 to 9 wake the converter at 0.908 V, then codes 0, 15, 1, 14 ... 8, two samples each;
-* each level changes 1 ns after a sampling edge, so it is flat through the next track phase
+* samples 0 to 9 wake the converter at 0.908 V, then codes 0, 15, 1, 14 ... 8, two samples each.
+* Each level changes 8 ns after a sampling edge, once every latch has decided and before the next
+* track phase, because the sampler's pfet well sits on VIN and couples a step in hold into VH.
 vin vin_src 0 pwl(0 0.908
-+ 191n 0.908 191.1n 0.780
-+ 231n 0.780 231.1n 1.020
-+ 271n 1.020 271.1n 0.796
-+ 311n 0.796 311.1n 1.004
-+ 351n 1.004 351.1n 0.812
-+ 391n 0.812 391.1n 0.988
-+ 431n 0.988 431.1n 0.828
-+ 471n 0.828 471.1n 0.972
-+ 511n 0.972 511.1n 0.844
-+ 551n 0.844 551.1n 0.956
-+ 591n 0.956 591.1n 0.860
-+ 631n 0.860 631.1n 0.940
-+ 671n 0.940 671.1n 0.876
-+ 711n 0.876 711.1n 0.924
-+ 751n 0.924 751.1n 0.892
-+ 791n 0.892 791.1n 0.908)
++ 198n 0.908 198.1n 0.780
++ 238n 0.780 238.1n 1.020
++ 278n 1.020 278.1n 0.796
++ 318n 0.796 318.1n 1.004
++ 358n 1.004 358.1n 0.812
++ 398n 0.812 398.1n 0.988
++ 438n 0.988 438.1n 0.828
++ 478n 0.828 478.1n 0.972
++ 518n 0.972 518.1n 0.844
++ 558n 0.844 558.1n 0.956
++ 598n 0.956 598.1n 0.860
++ 638n 0.860 638.1n 0.940
++ 678n 0.940 678.1n 0.876
++ 718n 0.876 718.1n 0.924
++ 758n 0.924 758.1n 0.892
++ 798n 0.892 798.1n 0.908)
 
 .control
 set wr_singlescale

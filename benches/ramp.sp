@@ -4,8 +4,9 @@
 
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 
-* step i is sample 11 + i; it starts 1 ns after edge 10 + i with a 100 ps slope
-.param tstart={tedge + 10*tclk + 1n}
+* step i is sample 11 + i; it starts 8 ns after edge 10 + i, once the latches have decided, with a
+* 100 ps slope
+.param tstart={tedge + 10*tclk + 8n}
 bin vin_src 0 v = 0.760 + 0.002 * max(0, min(139,
 + floor((time - tstart) / tclk) - 1 + min(1, ((time - tstart) / tclk - floor((time - tstart) / tclk)) * tclk / 100p)))
 

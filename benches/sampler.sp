@@ -1,15 +1,17 @@
 * TYRWIN sampler: track time constant, hold pedestal and residue with the array as load
 
 vdd vdd 0 {vdd}
-vpdb pdb 0 {vdd}
 
-* PHI high for track, falling at 10 ns of every 20 ns cycle, 100 ps edges through 100 Ohm
-vphi phi_src 0 pulse(0 {vdd} -50p 100p 100p 9.9n 20n)
-rphi phi_src phi 100
-vphib phib_src 0 pulse({vdd} 0 -50p 100p 100p 9.9n 20n)
-rphib phib_src phib 100
+* switch phases from the clock generator: CLK through 50 Ohm, 100 ps edges, rising at 10 ns of every
+* 20 ns cycle, so PHI is high for track from 0 to 10 ns
+vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+xclkgen clk 0 phi phib stb cke pdb vdd 0 tyrwin_clkgen
 cwphi phi 0 8f
 cwphib phib 0 8f
+cstb stb 0 75f
+ccke cke 0 40f
+cpdb pdb 0 140f
 
 * input through 500 Ohm. Two cycles at each of five levels, a full-window step, then
 * three 16 mV steps 2 ns into track for the time constant

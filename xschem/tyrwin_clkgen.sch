@@ -121,42 +121,42 @@ C {devices/lab_pin.sym} 180 1100 0 0 {name=l79 sig_type=std_logic lab=ENL}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {keeper, minimum} 260 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=M19 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l82 sig_type=std_logic lab=PU}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l83 sig_type=std_logic lab=ENLB}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l85 sig_type=std_logic lab=VDD}
-T {two-high stack drives PHI wire and the NMOS gates} 260 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M20 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1330 0 0 {name=l86 sig_type=std_logic lab=PHI}
+T {NOR stack, drives both switch drivers} 260 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l86 sig_type=std_logic lab=PHIN}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l87 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 620 1270 0 0 {name=l88 sig_type=std_logic lab=PU}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l89 sig_type=std_logic lab=VDD}
-T {two-high stack drives PHI wire and the NMOS gates} 660 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1270 0 0 {name=l90 sig_type=std_logic lab=PHI}
+T {NOR stack, drives both switch drivers} 660 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1270 0 0 {name=l90 sig_type=std_logic lab=PHIN}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=l91 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l93 sig_type=std_logic lab=VSS}
 T {PHI falls on the sampling edge, sets t_a} 1060 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1270 0 0 {name=l94 sig_type=std_logic lab=PHI}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1270 0 0 {name=l94 sig_type=std_logic lab=PHIN}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l95 sig_type=std_logic lab=ENLB}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {holds PHI low in power-down} 1460 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M23 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1330 0 0 {name=l98 sig_type=std_logic lab=PHIB}
-C {devices/lab_pin.sym} 1780 1300 0 0 {name=l99 sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l99 sig_type=std_logic lab=PHIN}
 C {devices/lab_pin.sym} 1820 1270 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 1300 0 0 {name=l101 sig_type=std_logic lab=VDD}
-T {PHIB wire and the PMOS gates} 1860 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {PHIB pull-up held to 10 um so PHIB rises as the two-stage PHI falls (tt)} 1860 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=M24 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1470 0 0 {name=l102 sig_type=std_logic lab=PHIB}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l103 sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l103 sig_type=std_logic lab=PHIN}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {PHIB wire and the PMOS gates} 260 1540 0 0 0.2 0.2 {}
+T {one stage to PHIB, about 250 fF of pfet switch gates} 260 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1730 0 0 {name=l106 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l107 sig_type=std_logic lab=CLK}
@@ -289,3 +289,27 @@ C {devices/lab_pin.sym} 180 2700 0 0 {name=l191 sig_type=std_logic lab=STBB}
 C {devices/lab_pin.sym} 220 2730 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 2700 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {fifteen latch tails and 45 fF of wire} 260 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2600 0 0 {name=M60 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2630 0 0 {name=M60_d sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 180 2600 0 0 {name=M60_g sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 220 2570 0 0 {name=M60_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 2600 0 0 {name=M60_b sig_type=std_logic lab=VDD}
+T {first stage of the PHI buffer} 260 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=M61 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2570 0 0 {name=M61_d sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=M61_g sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 620 2630 0 0 {name=M61_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 2600 0 0 {name=M61_b sig_type=std_logic lab=VSS}
+T {first stage of the PHI buffer} 660 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2600 0 0 {name=M62 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2630 0 0 {name=M62_d sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 980 2600 0 0 {name=M62_g sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 1020 2570 0 0 {name=M62_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 2600 0 0 {name=M62_b sig_type=std_logic lab=VDD}
+T {PHI driver, about 170 fF of nfet switch and pfet dummy gates} 1060 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2600 0 0 {name=M63 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2570 0 0 {name=M63_d sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 1380 2600 0 0 {name=M63_g sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 1420 2630 0 0 {name=M63_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 2600 0 0 {name=M63_b sig_type=std_logic lab=VSS}
+T {PHI driver, sized so PHI falls with PHIB rising} 1460 2640 0 0 0.2 0.2 {}
