@@ -14,14 +14,15 @@ ccke cke 0 40f
 cpdb pdb 0 140f
 
 * input through 500 Ohm. Two cycles at each of five levels, a full-window step, then
-* three 16 mV steps 2 ns into track for the time constant
+* three 16 mV steps 2 ns into track for the time constant, and a 64 mV step 2 ns into
+* the last hold for the feedthrough
 vin vin_src 0 pwl(
 + 0 0.772 40.5n 0.772 40.55n 0.836 80.5n 0.836 80.55n 0.900
 + 120.5n 0.900 120.55n 0.964 160.5n 0.964 160.55n 1.028
 + 200.5n 1.028 200.55n 0.772 240.5n 0.772 240.55n 1.028
 + 260.5n 1.028 260.55n 0.780 282n 0.780 282.05n 0.796
 + 300.5n 0.796 300.55n 0.892 322n 0.892 322.05n 0.908
-+ 340.5n 0.908 340.55n 1.004 362n 1.004 362.05n 1.020)
++ 340.5n 0.908 340.55n 1.004 362n 1.004 362.05n 1.020 372n 1.020 372.05n 0.956)
 rin vin_src vin 500
 
 xsampler vin vh phi phib vdd 0 tyrwin_sampler
@@ -126,6 +127,14 @@ foreach n 1 2 3
   let index = index + 1
 end
 echo "tau_ns = $&taumax"
+
+* feedthrough of a VIN step in hold, mostly through the pfet junctions on the VIN well
+meas tran vhbefore find v(vh) at=371.5n
+meas tran vhafter find v(vh) at=379n
+meas tran vinbefore find v(vin) at=371.5n
+meas tran vinafter find v(vin) at=379n
+let feedthrough = (vhafter - vhbefore) / (vinafter - vinbefore) * 100
+echo "feedthrough_pct = $&feedthrough"
 rusage time
 .endc
 

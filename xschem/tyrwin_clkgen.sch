@@ -145,18 +145,6 @@ C {devices/lab_pin.sym} 1380 1300 0 0 {name=l95 sig_type=std_logic lab=ENLB}
 C {devices/lab_pin.sym} 1420 1330 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 1300 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {holds PHI low in power-down} 1460 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M23 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1330 0 0 {name=l98 sig_type=std_logic lab=PHIB}
-C {devices/lab_pin.sym} 1780 1300 0 0 {name=l99 sig_type=std_logic lab=PHIN}
-C {devices/lab_pin.sym} 1820 1270 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 1300 0 0 {name=l101 sig_type=std_logic lab=VDD}
-T {PHIB pull-up held to 10 um so PHIB rises as the two-stage PHI falls (tt)} 1860 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=M24 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l102 sig_type=std_logic lab=PHIB}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l103 sig_type=std_logic lab=PHIN}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1500 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {one stage to PHIB, about 250 fF of pfet switch gates} 260 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1730 0 0 {name=l106 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l107 sig_type=std_logic lab=CLK}
@@ -289,27 +277,75 @@ C {devices/lab_pin.sym} 180 2700 0 0 {name=l191 sig_type=std_logic lab=STBB}
 C {devices/lab_pin.sym} 220 2730 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 2700 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {fifteen latch tails and 45 fF of wire} 260 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2600 0 0 {name=M60 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 2630 0 0 {name=M60_d sig_type=std_logic lab=PHIX}
-C {devices/lab_pin.sym} 180 2600 0 0 {name=M60_g sig_type=std_logic lab=PHIN}
-C {devices/lab_pin.sym} 220 2570 0 0 {name=M60_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 2600 0 0 {name=M60_b sig_type=std_logic lab=VDD}
-T {first stage of the PHI buffer} 260 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=M61 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2570 0 0 {name=M61_d sig_type=std_logic lab=PHIX}
-C {devices/lab_pin.sym} 580 2600 0 0 {name=M61_g sig_type=std_logic lab=PHIN}
-C {devices/lab_pin.sym} 620 2630 0 0 {name=M61_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 2600 0 0 {name=M61_b sig_type=std_logic lab=VSS}
-T {first stage of the PHI buffer} 660 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2600 0 0 {name=M62 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 2630 0 0 {name=M62_d sig_type=std_logic lab=PHI}
-C {devices/lab_pin.sym} 980 2600 0 0 {name=M62_g sig_type=std_logic lab=PHIX}
-C {devices/lab_pin.sym} 1020 2570 0 0 {name=M62_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 2600 0 0 {name=M62_b sig_type=std_logic lab=VDD}
-T {PHI driver, about 170 fF of nfet switch and pfet dummy gates} 1060 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2600 0 0 {name=M63 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2570 0 0 {name=M63_d sig_type=std_logic lab=PHI}
-C {devices/lab_pin.sym} 1380 2600 0 0 {name=M63_g sig_type=std_logic lab=PHIX}
-C {devices/lab_pin.sym} 1420 2630 0 0 {name=M63_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 2600 0 0 {name=M63_b sig_type=std_logic lab=VSS}
-T {PHI driver, sized so PHI falls with PHIB rising} 1460 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=M23 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2770 0 0 {name=M23_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 2800 0 0 {name=M23_g sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 220 2830 0 0 {name=M23_b sig_type=std_logic lab=SPLITB}
+C {devices/lab_pin.sym} 220 2800 0 0 {name=M23_k sig_type=std_logic lab=VDD}
+T {inverting half of the phase splitter} 260 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2800 0 0 {name=M24 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=M24_t sig_type=std_logic lab=SPLITB}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=M24_g sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=M24_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=M24_k sig_type=std_logic lab=VSS}
+T {inverting half of the phase splitter} 660 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=M64 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 0 {name=M64_t sig_type=std_logic lab=SPLIT}
+C {devices/lab_pin.sym} 980 2800 0 0 {name=M64_g sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 2830 0 0 {name=M64_b sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 1020 2800 0 0 {name=M64_k sig_type=std_logic lab=VSS}
+T {always-on gate, matches the splitter inverter delay} 1060 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2800 0 0 {name=M65 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2770 0 0 {name=M65_t sig_type=std_logic lab=SPLIT}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=M65_g sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 2830 0 0 {name=M65_b sig_type=std_logic lab=PHIN}
+C {devices/lab_pin.sym} 1420 2800 0 0 {name=M65_k sig_type=std_logic lab=VDD}
+T {always-on gate, matches the splitter inverter delay} 1460 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3000 0 0 {name=M60 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2970 0 0 {name=M60_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 3000 0 0 {name=M60_g sig_type=std_logic lab=SPLIT}
+C {devices/lab_pin.sym} 220 3030 0 0 {name=M60_b sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=M60_k sig_type=std_logic lab=VDD}
+T {second stage, same as on the PHIB side} 260 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=M61 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2970 0 0 {name=M61_t sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=M61_g sig_type=std_logic lab=SPLIT}
+C {devices/lab_pin.sym} 620 3030 0 0 {name=M61_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=M61_k sig_type=std_logic lab=VSS}
+T {second stage, same as on the PHIB side} 660 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=M66 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2970 0 0 {name=M66_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=M66_g sig_type=std_logic lab=SPLITB}
+C {devices/lab_pin.sym} 1020 3030 0 0 {name=M66_b sig_type=std_logic lab=PHIBX}
+C {devices/lab_pin.sym} 1020 3000 0 0 {name=M66_k sig_type=std_logic lab=VDD}
+T {second stage, same as on the PHI side} 1060 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3000 0 0 {name=M67 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2970 0 0 {name=M67_t sig_type=std_logic lab=PHIBX}
+C {devices/lab_pin.sym} 1380 3000 0 0 {name=M67_g sig_type=std_logic lab=SPLITB}
+C {devices/lab_pin.sym} 1420 3030 0 0 {name=M67_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 3000 0 0 {name=M67_k sig_type=std_logic lab=VSS}
+T {second stage, same as on the PHI side} 1460 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=M62 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3170 0 0 {name=M62_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 3200 0 0 {name=M62_g sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 220 3230 0 0 {name=M62_b sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 220 3200 0 0 {name=M62_k sig_type=std_logic lab=VDD}
+T {PHI rise only starts a track phase} 260 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3200 0 0 {name=M63 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=M63_t sig_type=std_logic lab=PHI}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=M63_g sig_type=std_logic lab=PHIX}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=M63_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=M63_k sig_type=std_logic lab=VSS}
+T {PHI fall, about 170 fF of nfet switch and dummy gates, 50 ps} 660 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=M68 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3170 0 0 {name=M68_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 3200 0 0 {name=M68_g sig_type=std_logic lab=PHIBX}
+C {devices/lab_pin.sym} 1020 3230 0 0 {name=M68_b sig_type=std_logic lab=PHIB}
+C {devices/lab_pin.sym} 1020 3200 0 0 {name=M68_k sig_type=std_logic lab=VDD}
+T {PHIB rise, about 250 fF of pfet switch gates, 50 ps like PHI fall} 1060 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3200 0 0 {name=M69 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3170 0 0 {name=M69_t sig_type=std_logic lab=PHIB}
+C {devices/lab_pin.sym} 1380 3200 0 0 {name=M69_g sig_type=std_logic lab=PHIBX}
+C {devices/lab_pin.sym} 1420 3230 0 0 {name=M69_b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 3200 0 0 {name=M69_k sig_type=std_logic lab=VSS}
+T {PHIB fall only starts a track phase} 1460 3240 0 0 0.2 0.2 {}

@@ -11,11 +11,12 @@ T {The pfet carries most of the mid-window conductance at ss, so it is
 the wide half. Its well is on VIN to remove body effect, and L = 0.35
 is the lvt pfet minimum.} 160 40 0 0 0.2 0.2 {}
 T {Dummies on the VH side take up the channel charge that the switch
-releases at the sampling edge. Their widths (31 and 34 um) were set on
-the sampler bench with the clock generator's own PHI and PHIB edges at tt.
-The pedestal follows the PHI to PHIB skew, about 1 mV a ps.} 460 -120 0 0 0.2 0.2 {}
-T {The dummy pfet has its own well on VH. On VIN, its junctions
-coupled a VIN step in hold into VH, about 11 % with the main pfet.} 460 100 0 0 0.2 0.2 {}
+releases at the sampling edge. Their widths (15 and 32 um) were set on
+the sampler bench at tt, ss and ff with the clock generator's own edges.} 460 -120 0 0 0.2 0.2 {}
+T {The dummy pfet shares the main pfet's well on VIN, so its threshold
+tracks the main pfet at every corner. With its own well on VH the
+pedestal moved 25 mV between ss and ff. The cost is more VIN to VH
+feedthrough in hold through its junctions.} 460 100 0 0 0.2 0.2 {}
 T {About 0.1 pF. The array gates add about 0.35 pF, and 0.15 pF
 here put tau at ss over 0.8 ns.} 460 200 0 0 0.2 0.2 {}
 T {VH wire to the array} 660 200 0 0 0.2 0.2 {}
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 120 90 0 0 {name=l7 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 120 60 0 0 {name=l8 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M3
 L=0.15
-W=31
+W=15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,7 +79,7 @@ C {devices/lab_pin.sym} 420 -70 0 0 {name=l11 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 60 0 0 {name=M4
 L=0.35
-W=34
+W=32
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,7 +93,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l13 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l14 sig_type=std_logic lab=PHI}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l15 sig_type=std_logic lab=VH}
-C {devices/lab_pin.sym} 420 60 0 0 {name=l16 sig_type=std_logic lab=VH}
+C {devices/lab_pin.sym} 420 60 0 0 {name=l16 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
