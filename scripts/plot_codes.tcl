@@ -32,12 +32,12 @@ close $handle
 # gnuplot script beside the data
 set script [file rootname $png].gp
 set handle [open $script w]
-puts $handle "set terminal pngcairo size 640,360 font ',9'
+puts $handle "set terminal pngcairo size 640,380 font ',9'
 set output '$png'
 set xlabel 'sample'
 set ylabel 'code (LSB)'
 set yrange \[-0.5:16\]
-set key top right
+set key outside top center horizontal
 plot '$data' using 1:2 with lines lw 1 lc rgb '#999999' title 'input (V - REFL) / 16 mV', \\
      '' using 1:3 with steps lw 2 lc rgb '#1f4e9a' title 'output code'"
 close $handle

@@ -22,16 +22,24 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   PHIB drivers had been sized for 10 fF, but the switch and dummy gates are about 170 fF and 250 fF, so PHIB
   rose about 0.5 ns after PHI fell and the pfet sampled the kick that the nfet's charge had put on the 500 Ohm
   input. The phase drivers are now sized for those loads.
-- **VIN coupled into VH during hold.** The dummy pfet's well sat on VIN with the main pfet's, and their VH-side
-  junctions coupled about 11 % of a VIN step in hold into VH. The dummy pfet now has its own well on VH. The
-  main pfet's drain junction still couples part of a step, so the func and ramp benches change their level
-  8 ns after the sampling edge, after every latch has decided.
-- **Pedestal follows the PHI to PHIB skew.** With the clock generator's own edges, the pedestal that was
-  within +-1.7 mV on ideal phases moved by about 1 mV a picosecond of skew: +5 to -24 mV at tt before the
-  dummies were tuned on the real edges, then -21 to -25 mV at ss and +12 to +25 mV at ff after tuning at tt.
-  Every function level at ss and ff then read one code off.
-- **Pedestal of +4.3 mV at ff with half-size dummies** on ideal phases. The dummies were set on the sampler
-  bench.
+- **Pedestal moved by 40 mV across corners.** With the clock generator's own edges, the pedestal that was
+  within +-1.7 mV on ideal phases read -21 to -25 mV at ss and +12 to +25 mV at ff after tuning at tt, and
+  every function level at ss and ff read one code off. The PHI edge (main nfet off, pfet dummy on) and the
+  PHIB edge (main pfet off, nfet dummy on) each move about 100 mV worth of charge and cancel only against
+  each other. We first moved the dummy pfet's well from VIN to VH to cut hold feedthrough, and its threshold
+  then no longer followed the main pfet's. Matching the PHI and PHIB paths alone (a phase splitter of an
+  inverter and an always-on transmission gate, then equal stages) held the skew at -13 ps at every corner but
+  left ss and ff 28 mV apart. The dummy pfet's well is back on VIN, the nfet dummy is 15 um and the pfet
+  dummy 32 um, which gives -2.8 to +2.2 mV over the window at the three corners.
+- **Pedestal of -2.8 mV at the window top at ss, still open.** Both dummies shift the pedestal at every
+  corner but tilt it the same way at ss and ff, while the residual slope over the window is -4 mV at ss and
+  +4.6 mV at ff. A 16 um nfet dummy puts ff at +4.4 mV instead.
+- **VIN couples into VH during hold, not fixed.** The VH-side junctions of the main and dummy pfets sit on the
+  VIN well and pass 9.4 to 9.8 % of a VIN step in hold to VH (sampler bench). A 240 mV level change 1 ns after
+  the edge moved the conversion by a code, so the func and ramp benches change their level 8 ns after the
+  sampling edge, after every latch has decided. With the sine's 5.2 mV/ns the effect is about 1.5 mV.
+- **Pedestal of +4.3 mV at ff with half-size dummies** on ideal phases. The dummies were then set on the
+  sampler bench.
 
 ## Latch
 
@@ -51,6 +59,12 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 
 - **Strobe delay 6.8 ns at tt.** The four delay inverters had L = 2 um. With L = 1.3 um the delay is 2.6 to
   4.7 ns over the corners.
+- **Clock generator power-down current 1.77 uA at ff, still open** against its 1 uA budget. The switch
+  drivers sized for 250 fF leak at 85 C. Three attempts are recorded in `signoff/pending`: L = 0.25 um on the
+  four output devices (1.13 uA), L = 0.25 um on the whole splitter (0.89 uA, but the pedestal reached
+  -3.5 mV at tt and -3.1 mV at ff), and L = 0.5 um on the two output devices that are off in power-down with
+  the inner stages at 0.25 um (0.89 uA, pedestal near +30 mV at ff). The converter's power-down row
+  (5 uA at ff) is met with the leaking drivers.
 
 ## Bias generator
 
