@@ -47,7 +47,7 @@ whole cycle, so they are the encoder's thermometer register.
 
 Every figure below comes from the schematic (no block is drawn yet), simulated with the kit's transistors, the
 encoder's kit cells included, by `signoff sim signoff/tyrwin.toml BENCH --corner C` on 2026-12-23 on the
-circuits of commit 939a675. The offset rows are sigmas of 30 fixed-seed mismatch samples at tt. Rows not met
+circuits of commit 939a675, and again by the full sign-off of `.ci/run` on commit f1f401e. The offset rows are sigmas of 30 fixed-seed mismatch samples at tt. Rows not met
 stand in `signoff/pending` with their attempts.
 
 | Row | Figure | Limit | tt | ss | ff |
@@ -120,26 +120,27 @@ Every full-converter bench drives VIN through 500 Ohm, REFH and REFL through 10 
 100 ps edges and PD through 50 Ohm, and loads each output with one kit inverter. In func and ramp the input
 level changes 8 ns after a sampling edge, after every latch has decided and before the next track phase.
 
-CPU seconds of each bench run, as the user time of `signoff sim` at one corner on this machine (the same
-runs as the results):
+CPU seconds of each bench run at each corner in the full sign-off of `.ci/run` in a clean clone of commit
+f1f401e (ngspice's analysis time, from `tclsh scripts/cpu_times.tcl`). That run took 29 minutes on 8 cores,
+the planted fault's rerun of func at tt (329 s) included, and gave the same figures as the table above.
 
 | Bench | What it runs | tt | ss | ff |
 |---|---|---|---|---|
-| func | 42 samples, 16 mid-code levels twice | 331 | 257 | 243 |
-| wakeup | 0.908 V, 40 cycles after PD falls | 314 | 283 | 298 |
-| power | the sine, 40 cycles, average of the last 30 | 284 | | |
-| powerdown | PD high, 10 cycles | | | 36 |
-| sine | 100 conversions of 6.5 MHz after 11 wake cycles | 841 | 885 | 828 |
-| ramp | 140 steps of 2 mV after 11 wake cycles | 1043 | 1071 | 1084 |
-| array | DC sweep of ladder and array | 24 | 25 | 20 |
-| offset | the same sweep, 30 mismatch samples | 583 (all) | | |
-| sampler | five levels, a step, three small steps, real clock generator | 47 | 47 | 48 |
-| latch | +-1 mV decisions and energy | 3 | 3 | 3 |
+| func | 42 samples, 16 mid-code levels twice | 366 | 388 | 367 |
+| wakeup | 0.908 V, 40 cycles after PD falls | 360 | 338 | 318 |
+| power | the sine, 40 cycles, average of the last 30 | 379 | | |
+| powerdown | PD high, 10 cycles | | | 43 |
+| sine | 100 conversions of 6.5 MHz after 11 wake cycles | 885 | 878 | 772 |
+| ramp | 140 steps of 2 mV after 11 wake cycles | 1051 | 1017 | 999 |
+| array | DC sweep of ladder and array | 19 | 20 | 16 |
+| offset | the same sweep, 30 mismatch samples | 573 (all) | | |
+| sampler | five levels, a step, three small steps, real clock generator | 46 | 51 | 45 |
+| latch | +-1 mV decisions and energy | 4 | 2 | 3 |
 | latch_offset | offset search, 30 mismatch samples | 57 (all) | | |
-| clkgen | strobe and phase timing, power-down current | 51 | 62 | 52 |
-| startup | PD release and supply ramp with the eight tails | 4 | 3 | 3 |
-| bias_loop | loop gain with the eight tails | 1 | 1 | 1 |
+| clkgen | strobe and phase timing, power-down current | 61 | 60 | 53 |
+| startup | PD release and supply ramp with the eight tails | 2 | 3 | 2 |
+| bias_loop | loop gain with the eight tails | < 1 | < 1 | < 1 |
 
-The func figures at ss and ff are ngspice's own analysis time. The whole sign-off is about 9,200 CPU seconds
-with the planted fault's rerun of func at tt, and the ramp, at about 18 CPU-minutes a corner, is its longest
-single run.
+ngspice reports only the last analysis of each latch_offset sample, so that figure is the user time of
+`signoff sim` for the 30 samples instead (the run of the table above). The whole sign-off is about 9,100
+CPU seconds, and the ramp, at about 17 CPU-minutes a corner, is its longest single run.
