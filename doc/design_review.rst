@@ -29,7 +29,8 @@ item stands in ``signoff/pending``. R12 came from a second reading of the plan, 
      - risks sine
      - Whole VH node held to tau <= 0.8 ns through the 500 Ohm source, smaller hold capacitor, switch sized at
        0.90 V in the slow corner, PMOS well tied to VIN.
-     - ``sampler`` bench with the array as load (tau and pedestal at five levels, three corners); sine bench
+     - ``sampler`` bench with the array as load and the clock generator driving it (tau and pedestal at five
+       levels, three corners; the pedestal at the window top at ss is -2.8 mV, open); sine bench
    * - R3
      - A single mid-window pedestal leaves the model's end transitions about 0.3 LSB off at ff, because the
        switch charge changes with VIN.
@@ -87,7 +88,8 @@ item stands in ``signoff/pending``. R12 came from a second reading of the plan, 
        1.98 V, 85 C, so "no VDD current in power-down" could not hold.
      - minor
      - Budget of 1 uA for the clock gate inside the 5 uA power-down limit.
-     - powerdown bench; ``clkgen`` bench prints its own power-down current
+     - powerdown bench; ``clkgen`` bench prints its own power-down current (1.77 uA at ff with the switch
+       drivers, open)
    * - R12
      - No bench measured latch offset. A latch drawn small for speed and energy with 40 mV sigma refers
        10 mV to the input through an array gain of 4, so adjacent crossings differ by about 14 mV sigma and
@@ -95,4 +97,4 @@ item stands in ``signoff/pending``. R12 came from a second reading of the plan, 
      - risks DNL, sine on silicon
      - A 30-sample fixed-seed mismatch bench of the latch at the array's output common mode, held to
        15 mV sigma by its own row.
-     - ``latch_offset`` bench (row latch_offset_sigma)
+     - ``latch_offset`` bench (row latch_offset_sigma, 12.6 mV at tt)
