@@ -159,6 +159,15 @@ proc adc::conversions {table vdd {read_delay 10e-9}} {
     return $result
 }
 
+# The COUNT conversions from sample FIRST on, read from a bench's table; a short record is an error
+proc adc::window {path vdd first count} {
+    set conversions [lrange [conversions [read_table $path] $vdd] $first end]
+    if {[llength $conversions] < $count} {
+        error "only [llength $conversions] conversions after sample $first, expected $count"
+    }
+    return [lrange $conversions 0 [expr {$count - 1}]]
+}
+
 # Codes registered at each edge, edge 1 first: D read 10 ns after the edge
 proc adc::registered_codes {table vdd {read_delay 10e-9}} {
     set times [column $table time]

@@ -29,13 +29,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         adc::fail "usage: func.tcl CODES.TXT VDD FIRST_SAMPLE"
     }
     lassign $argv path vdd first
-    if {[catch {
-        set conversions [lrange [adc::conversions [adc::read_table $path] $vdd] $first end]
-    } message]} {
+    if {[catch {set conversions [adc::window $path $vdd $first 32]} message]} {
         adc::fail $message
-    }
-    if {[llength $conversions] < 32} {
-        adc::fail "only [llength $conversions] conversions after sample $first, expected 32"
     }
     foreach conversion $conversions {
         lassign $conversion vin code

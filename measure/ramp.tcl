@@ -7,11 +7,7 @@ if {[llength $argv] != 4} {
 lassign $argv path vdd first count
 
 if {[catch {
-    set conversions [lrange [adc::conversions [adc::read_table $path] $vdd] $first end]
-    if {[llength $conversions] < $count} {
-        error "only [llength $conversions] conversions after sample $first, expected $count"
-    }
-    set conversions [lrange $conversions 0 [expr {$count - 1}]]
+    set conversions [adc::window $path $vdd $first $count]
     set levels [linearity::transitions $conversions]
 } message]} {
     adc::fail $message

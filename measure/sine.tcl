@@ -19,15 +19,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         adc::fail "usage: sine.tcl CODES.TXT VDD FIRST_SAMPLE COUNT"
     }
     lassign $argv path vdd first count
-    if {[catch {
-        set conversions [lrange [adc::conversions [adc::read_table $path] $vdd] $first end]
-    } message]} {
+    if {[catch {set conversions [adc::window $path $vdd $first $count]} message]} {
         adc::fail $message
     }
-    if {[llength $conversions] < $count} {
-        adc::fail "only [llength $conversions] conversions after sample $first, expected $count"
-    }
-    set conversions [lrange $conversions 0 [expr {$count - 1}]]
     foreach conversion $conversions {
         lassign $conversion vin code
         puts [format "vin %.4f V  code %2d  ideal %2d" $vin $code [adc::ideal_code $vin]]

@@ -10,17 +10,14 @@ if {[auto_execok gnuplot] eq ""} {
     adc::fail "gnuplot is not installed (Debian package gnuplot-nox)"
 }
 
-if {[catch {set conversions [lrange [adc::conversions [adc::read_table $path] $vdd] $first end]} message]} {
+if {[catch {set conversions [adc::window $path $vdd $first $count]} message]} {
     adc::fail $message
-}
-if {[llength $conversions] < $count} {
-    adc::fail "only [llength $conversions] conversions, expected $count"
 }
 
 set data [file rootname $png].dat
 set handle [open $data w]
 set sample 0
-foreach conversion [lrange $conversions 0 [expr {$count - 1}]] {
+foreach conversion $conversions {
     lassign $conversion vin code
     set ideal [adc::ideal_code $vin]
     puts [format "%3d  vin %.4f V  code %2d  ideal %2d" $sample $vin $code $ideal]

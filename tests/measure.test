@@ -102,6 +102,15 @@ test codes-ideal {ideal codes at the window's ends and middle} -body {
     list [adc::ideal_code 0.700] [adc::ideal_code 0.780] [adc::ideal_code 0.908] [adc::ideal_code 1.020] [adc::ideal_code 1.100]
 } -result {0 0 8 15 15}
 
+test codes-window {the conversions from a first sample on, cut to a count} -body {
+    set window [adc::window [case codes_func.txt] 1.8 10 2]
+    list [llength $window] [lindex $window 0 1] [lindex $window 1 1]
+} -result {2 0 0}
+
+test codes-window-short {a record shorter than the count fails} -body {
+    adc::window [case codes_func.txt] 1.8 10 40
+} -returnCodes error -match glob -result {only 33 conversions after sample 10, expected 40}
+
 # Function bench
 
 test func-known {fifteen of sixteen levels, level 14 read as 15 once} -body {
