@@ -3,6 +3,9 @@
 .csparam refl={vrefl}
 .csparam step={(vrefh-vrefl)/16}
 
+* The ladder is not part of the drawn array's configuration, so the deck brings its own.
+.include ../build/xschem/tyrwin_ladder.spice
+
 vdd vdd 0 {vdd}
 vpdb pdb 0 {vdd}
 
@@ -59,9 +62,14 @@ cln15 on_15 0 5f
 
 .control
 save op_01 on_01 op_02 on_02 op_03 on_03 op_04 on_04 op_05 on_05 op_06 on_06 op_07 on_07 op_08 on_08 op_09 on_09 op_10 on_10 op_11 on_11 op_12 on_12 op_13 on_13 op_14 on_14 op_15 on_15
-dc vvh 0.76 1.04 0.25m
+* 1 mV steps: the outputs are straight within a step near each crossing, so the crossings
+* and gains read as at 0.25 mV, at a quarter of the time of the extracted array
+dc vvh 0.76 1.04 1m
 let errmax = 0
 let gainmin = 1e9
+let dnlmax = 0
+let count = 0
+let previous = 0
 foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   meas dc x$k when v(op_$k)=v(on_$k)
   let lo = x$k - 0.5m
@@ -82,9 +90,18 @@ foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   if gain < gainmin
     let gainmin = gain
   end
+  if count > 0
+    let dnl = (x$k - previous) / $&step - 1
+    if abs(dnl) > dnlmax
+      let dnlmax = abs(dnl)
+    end
+  end
+  let previous = x$k
+  let count = count + 1
 end
 echo "err_max_mv = $&errmax"
 echo "gain_min = $&gainmin"
+echo "dnl_max_lsb = $&dnlmax"
 rusage time
 .endc
 

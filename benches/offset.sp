@@ -59,11 +59,29 @@ cln15 on_15 0 5f
 
 .control
 save op_01 on_01 op_02 on_02 op_03 on_03 op_04 on_04 op_05 on_05 op_06 on_06 op_07 on_07 op_08 on_08 op_09 on_09 op_10 on_10 op_11 on_11 op_12 on_12 op_13 on_13 op_14 on_14 op_15 on_15
-dc vvh 0.76 1.04 0.25m
+* 1 mV steps, as in the array bench
+dc vvh 0.76 1.04 1m
 foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   meas dc x$k when v(op_$k)=v(on_$k)
   let offset = (x$k - $&refl - $k * $&step) * 1000
   echo "os$k = $&offset"
+end
+
+* gain and output common mode at every crossing, for the latch search
+foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let at = x$k - 0.5m
+  meas dc pl$k find v(op_$k) at=$&at
+  meas dc nl$k find v(on_$k) at=$&at
+  let at = x$k + 0.5m
+  meas dc ph$k find v(op_$k) at=$&at
+  meas dc nh$k find v(on_$k) at=$&at
+  let at = x$k
+  meas dc pc$k find v(op_$k) at=$&at
+  meas dc nc$k find v(on_$k) at=$&at
+  let gain = ((ph$k - nh$k) - (pl$k - nl$k)) / 1m
+  let cm = (pc$k + nc$k) / 2
+  echo "gain$k = $&gain"
+  echo "cm$k = $&cm"
 end
 rusage time
 .endc

@@ -9,9 +9,9 @@ vin vin_src 0 sin(0.9 0.128 6.5meg)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
+save v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready) v(xdut.vh) v(xdut.stb)
 tran 0.1n 2242n
-wrdata codes.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready)
+wrdata codes.txt v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready) v(xdut.vh) v(xdut.stb)
 rusage time
 .endc
 

@@ -5,6 +5,8 @@ The plan of TYRWIN was reviewed before any circuit was drawn, by reading and han
 specification. Each finding below names a concrete case that fails, its severity, the fix that went into the
 design, and the bench or run that now covers it. Where a covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``. R12 came from a second reading of the plan, after the first cut was built.
+R13 to R16 came from a reading of the first cut, its netlists, benches, waveforms and codes, and the mismatch
+estimate of R13 was computed from that cut's own array and latch samples before the chain bench existed.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +100,39 @@ item stands in ``signoff/pending``. R12 came from a second reading of the plan, 
      - A 30-sample fixed-seed mismatch bench of the latch at the array's output common mode, held to
        15 mV sigma by its own row.
      - ``latch_offset`` bench (row latch_offset_sigma, 12.6 mV at tt)
+   * - R13
+     - Latch mismatch was in no row that sees the whole chain. The latch's 12.6 mV sigma refers to 2.0 mV at
+       the input through the array gain of 6.3 at tt (2.4 mV at ff, gain 5.2), so with the array's own 0.85 to
+       1.67 mV the worst DNL of an untrimmed die reaches 0.58 LSB at the mean plus three sigma, while every row
+       without mismatch or without latches passes.
+     - risks DNL on silicon
+     - Not met yet. A larger latch input pair cuts the offset but costs energy with its area (1.68/1 gave 6.5 mV
+       and 138 fJ at ff), so the fix is a higher array gain (about 10 at tt and 12 at ff), which changes the drawn
+       array; the row stands in the pending list with its three attempts.
+     - ``offset`` bench: each sample's array sweep plus fifteen latch offsets found at their own crossings'
+       common mode and referred through the gain there (row chain_dnl, mean plus three sigma of the worst
+       DNL, 30 samples at tt and ff; 0.749 LSB at tt and 1.031 LSB at ff from the schematic in a signoff sim of 2026-12-23, open)
+   * - R14
+     - The sine row counts whole codes, and the coherent sine's samples sit at fixed distances from the
+       transitions, so a change that doubles the lag or the static error passes until it costs a whole code.
+     - medium
+     - The sine bench prints the held value's own error, VH at the strobe's rise less VIN at its sampling
+       edge, which holds pedestal, lag and hold feedthrough together.
+     - ``sine`` bench (row sine_margin, at most 10 mV at every corner; 1.5, 3.2 and 4.1 mV at tt, ss and ff in signoff sim runs of 2026-12-23)
+   * - R15
+     - A VIN step during hold reaches VH at 9.4 to 9.8 % through the pfet wells on VIN, so a level that moves
+       before the latches decide moves the decision.
+     - minor
+     - No circuit change. The feedthrough and the input slope it allows are stated with the results; the sine
+       bench charges it in sine_margin, and func and ramp change their level after the decision.
+     - ``sampler`` bench (sampler.feedthrough_pct, 9.1 to 9.3 %); row sine_margin. An input slope S moves the
+       decision by about 0.09 x S x the time from the sampling edge to the decision (4.1 ns at tt, 6.4 ns at
+       ss), so a quarter LSB allows 7 mV/ns at ss, against the 5.2 mV/ns of a full-window 6.5 MHz sine
+   * - R16
+     - Power-down was entered and left only once, from time zero, while pulse skipping raises PD for a few
+       cycles in the middle of conversion.
+     - medium
+     - The wakeup bench raises PD for one clock period 7 ns after edge 30, while the latches decide, and
+       measures the second release like the first.
+     - ``wakeup`` bench (rows wakeup_pulse, at most 10 cycles to 20 settled codes, and wakeup_pulse_ready,
+       READY from the tenth edge; 3, 3 and 2 cycles and READY at edge 10 at tt, ss and ff in signoff sim runs of 2026-12-23)

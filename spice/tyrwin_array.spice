@@ -58,44 +58,4 @@ xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
 xrterm1 O01P O15N VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
 xrterm2 O01N O15P VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
 
-* estimated wire loads, outputs along the array and taps from the ladder
-CWO01P O01P VSS 10f
-CWO01N O01N VSS 10f
-CWO02P O02P VSS 10f
-CWO02N O02N VSS 10f
-CWO03P O03P VSS 10f
-CWO03N O03N VSS 10f
-CWO04P O04P VSS 10f
-CWO04N O04N VSS 10f
-CWO05P O05P VSS 10f
-CWO05N O05N VSS 10f
-CWO06P O06P VSS 10f
-CWO06N O06N VSS 10f
-CWO07P O07P VSS 10f
-CWO07N O07N VSS 10f
-CWO08P O08P VSS 10f
-CWO08N O08N VSS 10f
-CWO09P O09P VSS 10f
-CWO09N O09N VSS 10f
-CWO10P O10P VSS 10f
-CWO10N O10N VSS 10f
-CWO11P O11P VSS 10f
-CWO11N O11N VSS 10f
-CWO12P O12P VSS 10f
-CWO12N O12N VSS 10f
-CWO13P O13P VSS 10f
-CWO13N O13N VSS 10f
-CWO14P O14P VSS 10f
-CWO14N O14N VSS 10f
-CWO15P O15P VSS 10f
-CWO15N O15N VSS 10f
-CWT1 T1 VSS 15f
-CWT2 T2 VSS 15f
-CWT3 T3 VSS 15f
-CWT4 T4 VSS 15f
-CWT5 T5 VSS 15f
-CWT6 T6 VSS 15f
-CWT7 T7 VSS 15f
-CWT8 T8 VSS 15f
-
 .ends tyrwin_array

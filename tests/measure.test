@@ -135,6 +135,32 @@ test wakeup-short {fewer than 20 codes fail} -body {
     wakeup::cycles {8 8 8}
 } -returnCodes error -match glob -result {only 3 codes*}
 
+test wakeup-pulse-known {cycles and READY edge of the power-up and of a PD pulse, each counted from its release} -body {
+    set figures {}
+    foreach release [wakeup::releases [adc::read_table [case codes_pulse.txt]] 1.8] {
+        set codes [dict get $release codes]
+        lappend figures [llength $codes] [wakeup::cycles $codes] [wakeup::ready_edge [dict get $release ready]]
+    }
+    set figures
+} -result {28 4 10 30 7 9}
+
+test wakeup-pulse-ready-drop {READY that falls again after rising fails} -body {
+    set releases [wakeup::releases [adc::read_table [case codes_pulse_ready_drop.txt]] 1.8]
+    wakeup::ready_edge [dict get [lindex $releases 1] ready]
+} -returnCodes error -result {READY falls again at edge 14 after rising at edge 9}
+
+test wakeup-ready-never {READY that never rises fails} -body {
+    wakeup::ready_edge {0 0 0 0}
+} -returnCodes error -result {READY never rises}
+
+test wakeup-ready-unknown {an unknown READY level fails} -body {
+    wakeup::ready_edge {0 0 x 1}
+} -returnCodes error -result {READY is unknown at edge 3}
+
+test wakeup-no-pd {a table without the PD column fails} -body {
+    wakeup::releases [adc::read_table [case codes_wakeup.txt]] 1.8
+} -returnCodes error -result {table has no column v(pd)}
+
 # Sine
 
 test sine-order-a {errors +1 then -2} -body {
@@ -148,6 +174,30 @@ test sine-order-b {errors -2 then +1} -body {
 test sine-unknown {an unknown code is a full-scale error} -body {
     sine::max_error {{0.908 8} {0.908 -1}}
 } -result 16
+
+test sine-held-known {held value at each strobe less the input at its edge, from a first sample on} -body {
+    lmap error [sine::held_errors [adc::read_table [case held_order_a.txt]] 1.8 2 3] {format %.3f $error}
+} -result {0.500 -5.000 2.000}
+
+test sine-held-order-a {held errors +3 mV then -5 mV} -body {
+    sine::largest [sine::held_errors [adc::read_table [case held_order_a.txt]] 1.8 0 6]
+} -match near -result 5.0
+
+test sine-held-order-b {held errors -5 mV then +3 mV} -body {
+    format %.3f [sine::largest [sine::held_errors [adc::read_table [case held_order_b.txt]] 1.8 0 6]]
+} -result 5.000
+
+test sine-held-no-strobe {a record whose strobe never rises fails} -body {
+    sine::held_errors [adc::read_table [case held_no_strobe.txt]] 1.8 0 6
+} -returnCodes error -result {no strobe between edge 1 and the next edge}
+
+test sine-held-short {a record with too few edges fails} -body {
+    sine::held_errors [adc::read_table [case held_order_a.txt]] 1.8 2 6
+} -returnCodes error -result {only 7 edges, expected 9}
+
+test sine-held-no-vh {a code table without VH fails} -body {
+    sine::held_errors [adc::read_table [case sine_order_a.txt]] 1.8 0 4
+} -returnCodes error -result {table has no column v(xdut.stb)}
 
 # Power
 

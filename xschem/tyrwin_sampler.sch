@@ -17,8 +17,8 @@ T {The dummy pfet shares the main pfet's well on VIN, so its threshold
 tracks the main pfet at every corner. With its own well on VH the
 pedestal moved 25 mV between ss and ff. The cost is more VIN to VH
 feedthrough in hold through its junctions.} 460 100 0 0 0.2 0.2 {}
-T {About 0.1 pF. The array gates add about 0.35 pF, and 0.15 pF
-here put tau at ss over 0.8 ns.} 460 200 0 0 0.2 0.2 {}
+T {About 75 fF. The drawn array's gates and wiring load VH with about
+0.4 pF, and 0.1 pF here put tau at ss at 0.82 ns.} 460 200 0 0 0.2 0.2 {}
 T {VH wire to the array} 660 200 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=VIN}
 C {devices/opin.sym} -120 -300 0 0 {name=p2 lab=VH}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l13 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l14 sig_type=std_logic lab=PHI}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l15 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l16 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l17 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 620 220 0 0 {name=CWVH

@@ -142,6 +142,89 @@ lset codes_b 7 13
 write_file sine_order_a.txt [converter_text $codes_a $inputs]
 write_file sine_order_b.txt [converter_text $codes_b $inputs]
 
+# Wake-up with a one-period PD pulse: time v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready) v(pd).
+# PD falls at 5 ns; edges 1 to N register the first codes and READY levels; PD rises 7 ns after edge N+1
+# and falls 7 ns after edge N+2; the edges after that register the second lists. D and READY are 0 while PD is high.
+proc pulse_text {codes1 ready1 codes2 ready2} {
+    set count1 [llength $codes1]
+    set pulse_rise [expr {$::first_edge + $count1 * $::period + 7e-9}]
+    set pulse_fall [expr {$pulse_rise + $::period}]
+    set registered [concat $codes1 [lindex $codes1 end] 0 $codes2]
+    set levels [concat $ready1 [lindex $ready1 end] 0 $ready2]
+    set edges [llength $registered]
+    set stop [expr {$::first_edge + $edges * $::period + 2e-9}]
+    set text " time v(clk) v(d3) v(d2) v(d1) v(d0) v(vin_src) v(ready) v(pd)\n"
+    for {set step 0} {$step * 0.5e-9 <= $stop + 1e-12} {incr step} {
+        set t [expr {$step * 0.5e-9}]
+        set phase [expr {fmod($t - $::first_edge + 10 * $::period, $::period)}]
+        set clock [expr {$phase < 0.5 * $::period - 1e-12 ? $::vdd : 0.0}]
+        if {$t < $::first_edge - 1e-12} {
+            set clock [expr {$t < $::first_edge - 0.5 * $::period - 1e-12 ? $::vdd : 0.0}]
+        }
+        set pd [expr {$t < 5e-9 || ($t >= $pulse_rise && $t < $pulse_fall) ? $::vdd : 0.0}]
+        set index [expr {int(floor(($t - $::first_edge) / $::period + 1e-9))}]
+        set code 0
+        set ready 0
+        if {$index >= 0 && $pd == 0.0} {
+            set code [lindex $registered [expr {min($index, $edges - 1)}]]
+            set ready [lindex $levels [expr {min($index, $edges - 1)}]]
+        }
+        set bits {}
+        foreach weight {8 4 2 1} {
+            lappend bits [expr {($code & $weight) ? $::vdd : 0.0}]
+        }
+        append text [format " %.6e %g %g %g %g %g %.6f %g %g\n" $t $clock {*}$bits 0.908 \
+            [expr {$ready * $::vdd}] $pd]
+    }
+    return $text
+}
+
+# first release settles from edge 4 with READY from edge 10; after the pulse, from edge 7 with READY from edge 9
+set codes1 [concat {0 15 9} [lrepeat 25 8]]
+set ready1 [concat [lrepeat 9 0] [lrepeat 19 1]]
+set codes2 [concat {0 0 3 8 9 9} [lrepeat 24 8]]
+set ready2 [concat [lrepeat 8 0] [lrepeat 22 1]]
+write_file codes_pulse.txt [pulse_text $codes1 $ready1 $codes2 $ready2]
+
+# READY drops at edge 14 after the pulse
+set dropped $ready2
+lset dropped 13 0
+write_file codes_pulse_ready_drop.txt [pulse_text $codes1 $ready1 $codes2 $dropped]
+
+# Held input at the strobe: time v(clk) v(vin_src) v(xdut.vh) v(xdut.stb).
+# VIN steps 8 mV 2 ns after each edge; VH takes the sampled value plus an error 1 ns after the edge,
+# and the strobe rises 3.4 ns after the edge. A wrong sample (an edge off) reads 8 mV more.
+proc held_text {errors {strobes 1}} {
+    set edges [llength $errors]
+    set stop [expr {$::first_edge + $edges * $::period}]
+    set text " time v(clk) v(vin_src) v(xdut.vh) v(xdut.stb)\n"
+    for {set step 0} {$step * 0.2e-9 <= $stop + 1e-12} {incr step} {
+        set t [expr {$step * 0.2e-9}]
+        set phase [expr {fmod($t - $::first_edge + 10 * $::period, $::period)}]
+        set clock [expr {$phase < 0.5 * $::period - 1e-12 ? $::vdd : 0.0}]
+        if {$t < $::first_edge - 1e-12} {
+            set clock [expr {$t < $::first_edge - 0.5 * $::period - 1e-12 ? $::vdd : 0.0}]
+        }
+        set held_index [expr {int(floor(($t - $::first_edge - 2e-9) / $::period + 1e-9)) + 1}]
+        set vin [expr {0.800 + 0.008 * max(0, $held_index)}]
+        set index [expr {int(floor(($t - $::first_edge - 1e-9) / $::period + 1e-9))}]
+        set vh 0.9
+        if {$index >= 0 && $index < $edges} {
+            set vh [expr {0.800 + 0.008 * $index + 1e-3 * [lindex $errors $index]}]
+        }
+        set strobe 0.0
+        if {$strobes && $index >= 0 && $phase >= 3.4e-9 - 1e-12 && $phase < 0.5 * $::period - 1e-12} {
+            set strobe $::vdd
+        }
+        append text [format " %.6e %g %.6f %.6f %g\n" $t $clock $vin $vh $strobe]
+    }
+    return $text
+}
+
+write_file held_order_a.txt [held_text {1.0 3.0 0.5 -5.0 2.0 0.0}]
+write_file held_order_b.txt [held_text {1.0 -5.0 0.5 3.0 2.0 0.0}]
+write_file held_no_strobe.txt [held_text {1.0 3.0 0.5 -5.0 2.0 0.0} 0]
+
 # broken tables
 set good [split [converter_text $codes_a $inputs] \n]
 write_file table_garbled.txt "[join [lrange $good 0 20] \n]\n 2.1e-08 1.8 0 0 n/a 0 0.9\n[join [lrange $good 21 end] \n]"

@@ -12,6 +12,23 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   10 Ohm reference drive shrinks the window by about 0.6 mV at each end. Each ladder end section is now 0.45 of
   a unit less 10 Ohm instead of a half unit.
 
+## Array layout
+
+- **Schematic refused by LVS.** The estimated wire loads (CW) of the array count as ideal elements. They were
+  removed from the array's netlist once the layout existed, since the extracted capacitance replaces them.
+- **Metal 1 minimum area.** The unused lower gate contacts of the single-finger L = 0.15 um switch devices were
+  under 0.083 um2. Each now has a 0.5 x 0.23 um metal 1 patch.
+- **Latch-up tap distance, 162 places.** With only the outer substrate ring, the input pairs sat up to 23 um from
+  a tap. Tap columns now run between the units and join the VSS bus.
+- **Tap spacing.** The tap columns stopped 0.1 um short of the ring. They now run into it.
+- **Layout drawn at twice its size.** Without `snap internal`, `box values` read other units. The script sets
+  `units internal` and `snap internal` before it draws.
+- **A failed layout script reported success.** Magic exits 0 after a Tcl error in batch mode, so the make rule
+  removes the GDS first and checks for it afterwards.
+- **Extracted array four times slower in the DC sweep.** The drawn array has 180 single-finger transistors
+  where the schematic has 40 multi-finger ones, and the sweep of 0.25 mV steps took 168 s at tt. The array
+  bench now steps 1 mV, which reads every crossing within 0.01 mV of the finer sweep in a quarter of the time.
+
 ## Sampler and clock phases
 
 - **Track time constant 1.17 ns at ss.** The switch sits near threshold at 0.90 V and the array gates add about
@@ -38,6 +55,14 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   VIN well and pass 9.4 to 9.8 % of a VIN step in hold to VH (sampler bench). A 240 mV level change 1 ns after
   the edge moved the conversion by a code, so the func and ramp benches change their level 8 ns after the
   sampling edge, after every latch has decided. With the sine's 5.2 mV/ns the effect is about 1.5 mV.
+- **Pedestal moves with the supply, not fixed.** The crossings of the ranges showed the pedestal falling by 11
+  to 27 mV for each volt of supply at every corner: +11.3 mV at the window top at ff, 85 C, 1.62 V (+2.2 mV
+  at 1.98 V), and -3.2 to -4.4 mV at tt and ss with 1.98 V. The switch charge scales with the gate swing, and
+  the slower edges at low supply change how the main nfet's charge splits between VIN and VH. A linear fit of
+  the two dummy widths over seven corners leaves at least 4.2 mV at one of them, so resizing the dummies
+  cannot mend it. Both pedestal rows now run at 1.62, 1.8 and 1.98 V and stand in the pending list.
+- **Pedestal of -3.0 mV at ss with low passives, not fixed.** The smaller MIM capacitor turns the same injected
+  charge into a larger step (-2.79, -2.90 and -3.04 mV with high, nominal and low passives).
 - **Pedestal of +4.3 mV at ff with half-size dummies** on ideal phases. The dummies were then set on the
   sampler bench.
 
