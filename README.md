@@ -45,43 +45,58 @@ whole cycle, so they are the encoder's thermometer register.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated with the kit's transistors, the
-encoder's kit cells included, by `signoff sim signoff/tyrwin.toml BENCH --corner C` on 2026-12-23 on the
-circuits of commit 939a675, and again by the full sign-off of `.ci/run` on commit f1f401e. The offset rows are sigmas of 30 fixed-seed mismatch samples at tt. Rows not met
-stand in `signoff/pending` with their attempts.
+The preamplifier array is drawn (`scripts/array_layout.tcl`, ten units in one row, each pair A B B A, with load
+and averaging dummies and a substrate ring). Its extracted netlist (capacitance only) replaces the schematic in
+every bench of `signoff/tyrwin.toml` except `offset`, which keeps the array's schematic because the
+specification puts the offset rows on the schematic. Every other block is its schematic with estimated wire
+loads. In the table, "ext" marks a figure simulated with the extracted array and "sch" one with the array's
+schematic. The runs are `signoff sim signoff/tyrwin.toml BENCH --corner C` on 2026-12-23 on the working tree
+that became commit 8f2067f, except where a row names another run. Rows not met stand in `signoff/pending`
+with their attempts.
 
-| Row | Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| function_tt, function | func.levels_correct | 16 of 16 | 16 | 16 | 16 |
-| wakeup | wakeup.cycles | <= 10 (stretch 5) | 3 | 3 | 3 |
-| power | power.power_mw | <= 2.0 mW at tt | 1.102 | | |
-| powerdown | powerdown.idd_ua | <= 5 uA at ff | | | 1.93 |
-| sine | sine.max_error_lsb | <= 1 LSB | 1 | 1 | 1 |
-| dnl | ramp.dnl_max_lsb | <= 0.5 LSB | 0.125 | 0.125 | 0.125 |
-| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | 0.85 to 1.67 | | |
-| bias_startup | startup.settle_ns | <= 100 ns | 39.1 | 41.3 | 36.5 |
-| bias_loop | bias_loop.peak_gain_db | <= -2 dB | -5.81 | -6.10 | -5.53 |
-| model_agreement | model.max_error_lsb | <= 0.3 LSB | not built | | |
-| logic_bench, logic_reset | logic.* | 0 | not built | | |
-| flow_setup, flow_hold, flow_violations | flow.* | | not built | | |
-| array_crossing (project) | array.err_max_mv | <= 2 mV | 0.82 | 1.33 | 1.44 |
-| array_gain (project) | array.gain_min | >= 4 | 6.33 | 7.43 | 5.24 |
-| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | 0.624 | 0.761 | 0.594 |
-| sampler_pedestal_low (project) | sampler.ped_low_mv | +-2.5 mV | -0.52 | +1.36 | -2.36 |
-| sampler_pedestal_high (project) | sampler.ped_high_mv | +-2.5 mV | +0.24 | **-2.79** | +2.22 |
-| latch_decision (project) | latch.decision_ns | <= 3 ns | 0.77 | 1.64 | 0.56 |
-| latch_energy (project) | latch.energy_fj | <= 100 fJ | 70.7 | 51.7 | 97.1 |
-| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | 12.6 | | |
-| strobe_delay (project) | clkgen.ts_ns | 2 to 5.5 ns | 3.36 | 4.74 | 2.64 |
-| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA at ff | | | **1.77** |
+| Row | Figure | Limit | Netlist | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | | |
+| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext (ss, ff), sch (tt) | 3 | 3 | 3 |
+| wakeup_pulse (project) | wakeup.pulse_cycles | <= 10 | ext (ss, ff), sch (tt) | 3 | 3 | 2 |
+| wakeup_pulse_ready (project) | wakeup.pulse_ready_edge | edge 10 | ext (ss, ff), sch (tt) | 10 | 10 | 10 |
+| sine | sine.max_error_lsb | <= 1 LSB | ext (ss, ff), sch (tt) | 1 | 1 | 1 |
+| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext (ss, ff), sch (tt) | 1.51 | 3.15 | 4.05 |
+| array_dnl (drawn array) | array.dnl_max_lsb | <= 0.5 LSB | ext | 0.068 | 0.052 | 0.101 |
+| array_crossing (project) | array.err_max_mv | <= 2 mV | ext | 0.82 | 1.35 | 1.45 |
+| array_gain (project) | array.gain_min | >= 4 | ext | 6.35 | 7.40 | 5.30 |
+| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | **0.749** | | **1.031** |
+| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.658 | 0.799 | 0.632 |
+| sampler_pedestal_low (project) | sampler.ped_low_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +0.86 / -0.50 / **-3.10** | +1.30 / -0.91 / **-4.21** | +2.42 / +0.47 / -2.26 |
+| sampler_pedestal_high (project) | sampler.ped_high_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +2.19 / +0.26 / -1.82 | **-2.66 / -3.08 / -3.64** | **+11.40 / +6.59** / +2.11 |
 
-Power at tt splits into 1.085 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The ramp's
-transitions lie within 2 mV of ideal at every corner (the ramp's 2 mV step), so INL is at most 0.063 LSB.
-The sampler passes 9.5 to 9.8 % of a VIN step in hold to VH (sampler.feedthrough_pct).
+The array rows come from `signoff run signoff/tyrwin_array.toml`, which also passes DRC (KLayout's deck and
+Magic's full rules), LVS and extraction (16,555 um2, 676.5 fF of wiring) and catches the planted layout fault.
+The chain_dnl figures are from 30 fixed-seed samples before the offset sweep went to 1 mV steps. The sampler
+rows are from the hold capacitor of 6 x 6 um, chosen because the drawn array's VH load put tau at ss at
+0.821 ns with the 7 x 7 um capacitor. The rows of the first cut that this session did not run again (power,
+powerdown, dnl, the offset sigmas, bias, latch and clock generator rows) are given in the previous results of
+commit f4dd5dd: power 1.102 mW at tt, power-down 1.93 uA at ff, DNL 0.125 LSB, offset sigmas 0.85 to 1.67 mV,
+bias start-up 36.5 to 41.3 ns, latch decision 0.56 to 1.64 ns and energy 51.7 to 97.1 fJ, latch offset sigma
+12.6 mV, strobe delay 2.64 to 4.74 ns, and the clock gate's power-down current 1.77 uA at ff (open).
+
+The block benches were also run at the crossings of the supply, temperature and passives ranges (`make
+crossings`, outside CI, schematic); `doc/crossings.md` has every figure. The pedestal moves with the supply,
+so both pedestal rows now run at 1.62, 1.8 and 1.98 V at every corner and stand open.
+
+A VIN change during hold reaches VH at 9.1 to 9.3 % (sampler.feedthrough_pct, extracted array). An input
+slope S moves a decision by about 0.09 x S x the time from the sampling edge to the decision (4.1 ns at tt,
+6.4 ns at ss), so a quarter LSB of error allows 7 mV/ns at ss. A full-window 6.5 MHz sine peaks at 5.2 mV/ns,
+and sine_margin counts this effect. The func and ramp benches change their level after every latch has
+decided.
+
+![The drawn preamplifier array](doc/array_layout.png)
+
+The picture is made from the GDS by `scripts/layout_png.py` (`make layout-png`).
 
 ![100 codes of the 6.5 MHz sine at tt](doc/sine_tt.png)
 
-The plot (schematic, the sine bench at tt of the run above) was made by `scripts/plot_codes.tcl`, as
+The sine plot (schematic, the sine bench at tt of commit 939a675) was made by `scripts/plot_codes.tcl`, as
 `make sim` makes it.
 
 ## Commands
@@ -94,7 +109,8 @@ The plot (schematic, the sine bench at tt of the run above) was made by `scripts
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
 which CI prints.
 
-`make sim` needs gnuplot (Debian package gnuplot-nox) for its plot.
+Both commands run `make setup` first, which installs the Debian packages they use (tcl, and gnuplot-nox for
+the plot) where they are missing and stops if a tool of the machine image or the kit is absent.
 
 ## Layout of the repository
 
@@ -103,14 +119,16 @@ which CI prints.
 | xschem/ | leaf cells: sampler, ladder, preamplifier, latch, bias, clock generator |
 | spice/ | tyrwin_array (eight pairs, averaging network, termination, dummies) and the top level |
 | rtl/ | the encoder in SystemVerilog |
-| scripts/ | netlisting, encoder synthesis to kit cells, plots, CPU times |
+| scripts/ | netlisting, encoder synthesis to kit cells, the array's layout in Magic, plots, CPU times, the crossings table |
 | benches/ | ngspice decks, one for each bench of `signoff/tyrwin.toml` |
-| measure/ | Tcl post-processing of the converter benches |
+| measure/ | Tcl post-processing of the converter benches, and the offset bench's two decks |
 | tests/ | tcltest cases of the measurements, the encoder's Icarus bench, planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, corner crossings, the layout picture |
+| crossings/ | the configuration of the crossings runs, outside CI |
 
 Leaf cells are netlisted by xschem with the kit's symbols, which write junction areas. Estimated wire loads
-are capacitors named CW on the long nets. The encoder is synthesised by `scripts/synth_encoder.tcl` with Yosys
+are capacitors named CW on the long nets; the drawn array has none, since its extraction holds them. The build
+writes the array's .mag and GDS into build/layout, and neither is committed. The encoder is synthesised by `scripts/synth_encoder.tcl` with Yosys
 to sky130_fd_sc_hd (59 cells) and written as a SPICE subcircuit of kit cells, which every full-converter bench
 simulates as transistors. No bench uses the encoder in d_cosim or the model-free ramp.
 
@@ -121,19 +139,23 @@ Every full-converter bench drives VIN through 500 Ohm, REFH and REFL through 10 
 level changes 8 ns after a sampling edge, after every latch has decided and before the next track phase.
 
 CPU seconds of each bench run at each corner in the full sign-off of `.ci/run` in a clean clone of commit
-f1f401e (ngspice's analysis time, from `tclsh scripts/cpu_times.tcl`). That run took 29 minutes on 8 cores,
-the planted fault's rerun of func at tt (329 s) included, and gave the same figures as the table above.
+f1f401e (ngspice's analysis time, from `tclsh scripts/cpu_times.tcl`), before the array was drawn. That run
+took 29 minutes on 8 cores. These times have not been measured again in a full run. Single runs of this
+session, on a loaded machine, took longer: func at tt 644 s on the schematic and 900 s with the extracted
+array, wakeup (now 62 cycles with the power-down pulse) 769 s at tt and 1,232 to 1,246 s at ss and ff, sine
+1,626 s at tt, the array bench 49 s a corner with the extracted array and 1 mV steps, and the offset bench about
+40 s a sample.
 
 | Bench | What it runs | tt | ss | ff |
 |---|---|---|---|---|
 | func | 42 samples, 16 mid-code levels twice | 366 | 388 | 367 |
-| wakeup | 0.908 V, 40 cycles after PD falls | 360 | 338 | 318 |
+| wakeup | 0.908 V, 40 cycles after PD falls (now 62 cycles with a PD pulse) | 360 | 338 | 318 |
 | power | the sine, 40 cycles, average of the last 30 | 379 | | |
 | powerdown | PD high, 10 cycles | | | 43 |
 | sine | 100 conversions of 6.5 MHz after 11 wake cycles | 885 | 878 | 772 |
 | ramp | 140 steps of 2 mV after 11 wake cycles | 1051 | 1017 | 999 |
 | array | DC sweep of ladder and array | 19 | 20 | 16 |
-| offset | the same sweep, 30 mismatch samples | 573 (all) | | |
+| offset | the same sweep, 30 mismatch samples (now with fifteen latch searches, at tt and ff) | 573 (all) | | |
 | sampler | five levels, a step, three small steps, real clock generator | 46 | 51 | 45 |
 | latch | +-1 mV decisions and energy | 4 | 2 | 3 |
 | latch_offset | offset search, 30 mismatch samples | 57 (all) | | |
