@@ -1,5 +1,5 @@
 # Largest code error and held-value error of a sine record: tclsh measure/sine.tcl CODES.TXT VDD FIRST_SAMPLE COUNT
-source [file join [file dirname [info script]] adc.tcl]
+source [file join [file dirname [info script]] linearity.tcl]
 
 namespace eval sine {}
 
@@ -47,14 +47,6 @@ proc sine::held_errors {table vdd first count} {
     return $errors
 }
 
-proc sine::largest {values} {
-    set worst 0
-    foreach value $values {
-        set worst [expr {max($worst, abs($value))}]
-    }
-    return $worst
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 4} {
         adc::fail "usage: sine.tcl CODES.TXT VDD FIRST_SAMPLE COUNT"
@@ -71,5 +63,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "vin %.4f V  code %2d  ideal %2d  held %+.2f mV" $vin $code [adc::ideal_code $vin] $error]
     }
     puts "max_error_lsb = [sine::max_error $conversions]"
-    puts [format "vh_error_mv = %.3f" [sine::largest $errors]]
+    puts [format "vh_error_mv = %.3f" [linearity::worst $errors]]
 }

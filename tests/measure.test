@@ -180,11 +180,11 @@ test sine-held-known {held value at each strobe less the input at its edge, from
 } -result {0.500 -5.000 2.000}
 
 test sine-held-order-a {held errors +3 mV then -5 mV} -body {
-    sine::largest [sine::held_errors [adc::read_table [case held_order_a.txt]] 1.8 0 6]
+    linearity::worst [sine::held_errors [adc::read_table [case held_order_a.txt]] 1.8 0 6]
 } -match near -result 5.0
 
 test sine-held-order-b {held errors -5 mV then +3 mV} -body {
-    format %.3f [sine::largest [sine::held_errors [adc::read_table [case held_order_b.txt]] 1.8 0 6]]
+    format %.3f [linearity::worst [sine::held_errors [adc::read_table [case held_order_b.txt]] 1.8 0 6]]
 } -result 5.000
 
 test sine-held-no-strobe {a record whose strobe never rises fails} -body {
