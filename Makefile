@@ -9,6 +9,7 @@ ENCODER := $(BUILD)/encoder/tyrwin_encoder.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup netlists encoder test check signoff sim clean
 
@@ -19,10 +20,16 @@ netlists: $(NETLISTS)
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $(BUILD)/xschem $<
 
-encoder: $(ENCODER)
+COSIM := $(BUILD)/encoder/tyrwin_encoder_cosim.spice
+
+encoder: $(ENCODER) $(COSIM)
 
 $(ENCODER): rtl/tyrwin_encoder.sv scripts/synth_encoder.tcl scripts/gates_to_spice.tcl
 	$(TCLSH) scripts/synth_encoder.tcl $(BUILD)/encoder
+
+# the same gates in Icarus, for the sine and ramp benches
+$(COSIM): $(ENCODER) scripts/encoder_cosim.tcl
+	$(TCLSH) scripts/encoder_cosim.tcl $(BUILD)/encoder/tyrwin_encoder.v $(BUILD)/encoder
 
 # drawn preamplifier array and its picture
 LAYOUT := $(BUILD)/layout/tyrwin_array.gds
@@ -45,7 +52,7 @@ doc/array_layout.png: $(LAYOUT) scripts/layout_png.py
 
 # Debian packages by the command that needs them; the EDA tools and the kit come with the machine image
 DEBIAN_TOOLS := tclsh:tcl gnuplot:gnuplot-nox
-IMAGE_TOOLS := ngspice xschem yosys iverilog vvp magic netgen klayout signoff
+IMAGE_TOOLS := ngspice xschem yosys iverilog vvp magic netgen klayout openroad signoff
 
 setup:
 	@missing=""; \
@@ -60,6 +67,7 @@ setup:
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "setup: no sky130A under $(PDK_ROOT)" >&2; exit 1; }
+	@[ -f "$(FLOW_HOME)/Makefile" ] || { echo "setup: no OpenROAD flow scripts in $(FLOW_HOME)" >&2; exit 1; }
 
 test: setup
 	$(TCLSH) tests/all.tcl
@@ -92,6 +100,38 @@ crossings: all
 	$(TCLSH) scripts/crossings_table.tcl $(BUILD)/crossings/spec $(BUILD)/crossings/crossings.md || exit 1; \
 	echo "table in $(BUILD)/crossings/crossings.md"; \
 	exit $$status
+
+# long records of the model outside CI: code density of a sine and a buck converter's output
+# PARAMS is a model parameter file; without it the nominal file of the logic bench is written and used.
+PARAMS ?=
+.PHONY: model-records
+model-records:
+	$(TCLSH) scripts/model_records.tcl $(BUILD)/model_records $(PARAMS)
+
+# the same records with the parameters that the model bench takes from the circuit at tt
+MODEL_TT := $(BUILD)/model_tt/spec/model/tt/tyrwin_model.params
+.PHONY: model-records-tt
+model-records-tt: all
+	signoff sim signoff/tyrwin.toml model --corner tt --out $(BUILD)/model_tt
+	$(TCLSH) scripts/model_records.tcl $(BUILD)/model_records_tt $(MODEL_TT)
+
+# the encoder through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(TCLSH) measure/flow.tcl $(BUILD)/flow
+
+# the datasheet's plots, from the runs of the last `make signoff`
+RUNS := $(BUILD)/signoff/tyrwin/spec
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(TCLSH) scripts/plot_ramp.tcl $(RUNS)/ramp/tt/codes.txt 1.8 11 140 doc/ramp_tt.png
+	$(TCLSH) scripts/plot_codes.tcl $(RUNS)/sine/tt/codes.txt 1.8 11 100 doc/sine_tt.png
+	$(TCLSH) scripts/plot_wakeup.tcl $(RUNS)/wakeup/tt/codes.txt 1.8 400 doc/wakeup_tt.png
+
+# inputs outside the window and the conversion after each, at tt, ss and ff, for the datasheet
+.PHONY: overrange
+overrange: all
+	signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff -j 3 --out $(BUILD)/overrange
 
 clean:
 	rm -rf $(BUILD)

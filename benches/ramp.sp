@@ -1,6 +1,6 @@
 * TYRWIN ramp: 140 steps of 2 mV from 0.760 V, one conversion each
 
-.include converter.inc
+.include converter_cosim.inc
 
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 

@@ -1,6 +1,6 @@
 * TYRWIN sine: 100 conversions of a coherent full-window 6.5 MHz sine (13 cycles in 100 samples)
 
-.include converter.inc
+.include converter_cosim.inc
 
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vin vin_src 0 sin(0.9 0.128 6.5meg)

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-foreach script {linearity func wakeup power sine} {
+foreach script {linearity func wakeup power sine overrange} {
     source [file join $root measure $script.tcl]
 }
 
@@ -217,5 +217,21 @@ test power-garbled {a garbled line fails} -body {
 test power-absent {a missing file fails} -body {
     power::read_supplies [case no_such_file.txt]
 } -returnCodes error -match glob -result {no such file*}
+
+test overrange-all-right {every pair right: the furthest inputs on both sides} -body {
+    overrange::limits {{{1.2 15} {0.796 1}} {{0.5 0} {1.004 14}} {{2.2 15} {0.796 1}} {{-0.4 0} {1.004 14}}}
+} -match near -result {-0.4 2.2 0}
+
+test overrange-high-broken {a wrong conversion after 2.0 V stops the high side there, whatever lies beyond} -body {
+    overrange::limits {{{1.2 15} {0.796 1}} {{2.0 15} {0.796 2}} {{2.2 15} {0.796 1}} {{0.5 0} {1.004 14}}}
+} -match near -result {0.5 1.2 1}
+
+test overrange-low-broken-order {pairs given from the outside in read the same} -body {
+    overrange::limits {{{-0.4 0} {1.004 14}} {{0.0 3} {1.004 14}} {{0.5 0} {1.004 14}} {{1.2 15} {0.796 1}}}
+} -match near -result {0.5 1.2 1}
+
+test overrange-none-right {no right pair on a side gives the window's end} -body {
+    overrange::limits {{{1.2 15} {0.796 0}} {{0.5 0} {1.004 13}}}
+} -match near -result {0.772 1.028 2}
 
 cleanupTests

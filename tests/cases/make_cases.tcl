@@ -235,3 +235,79 @@ write_file table_header.txt "[join [lrange $good 1 end] \n]"
 write_file supplies_known.txt "vdd 1.8 -5.0e-4\nrefh 1.028 -6.4e-5\nrefl 0.772 6.4e-5\n"
 write_file supplies_missing.txt "vdd 1.8 -5.0e-4\nrefh 1.028 -6.4e-5\n"
 write_file supplies_garbled.txt "vdd 1.8 -5.0e-4\nrefh 1.028 -6.4e-5\nrefl 0.772 6.4e-5 mA\n"
+
+# Step records of the model bench: "VIN B01 .. B15", 2 mV steps from 0.780 V. Comparator k is high above
+# 0.772 V + k LSB + 0.1 mV plus its shift in mV; flips are {comparator step} decisions turned over.
+proc steps_text {shifts {steps 120} {flips {}}} {
+    set text ""
+    for {set i 0} {$i < $steps} {incr i} {
+        set vin [expr {0.780 + 0.002 * $i}]
+        set line [format %.6f $vin]
+        for {set k 1} {$k <= 15} {incr k} {
+            set level [expr {0.772 + 0.016 * $k + 1e-4 + 1e-3 * [lindex $shifts [expr {$k - 1}]]}]
+            set bit [expr {$vin > $level}]
+            if {[list $k $i] in $flips} {
+                set bit [expr {!$bit}]
+            }
+            append line " $bit"
+        }
+        append text "$line\n"
+    }
+    return $text
+}
+
+set still [lrepeat 15 0]
+write_file steps_ideal.txt [steps_text $still]
+
+# comparator 5 3 mV high, comparator 7 low again on the step after its first high one (step 53)
+set shifted $still
+lset shifted 4 3
+write_file steps_known.txt [steps_text $shifted 120 {{7 54}}]
+
+# largest differences of +4 and -6 mV, in both orders
+set order_a $still
+lset order_a 1 4
+lset order_a 11 -6
+set order_b $still
+lset order_b 1 -6
+lset order_b 11 4
+write_file steps_order_a.txt [steps_text $order_a]
+write_file steps_order_b.txt [steps_text $order_b]
+
+# ramp cut off at 0.990 V, before transition 14; an unknown decision; a record one decision short
+write_file steps_truncated.txt [steps_text $still 106]
+set good [split [string trim [steps_text $still]] \n]
+write_file steps_unknown.txt "[join [lrange $good 0 29] \n]\n0.840000 1 1 1 x 0 0 0 0 0 0 0 0 0 0 0\n[join [lrange $good 31 end] \n]\n"
+write_file steps_short.txt "[join [lrange $good 0 29] \n]\n0.840000 1 1 1 0 0 0 0 0 0 0 0 0 0 0\n[join [lrange $good 31 end] \n]\n"
+
+# Ramp table of the transistor bench: edges at 10, 30, 50, 70 and 90 ns, the input stepping 8 ns after
+# each edge, Q01 and Q02 rising 3.4 ns after edges 1 and 2, Q03 stuck between levels after edge 3
+proc steps_table_text {} {
+    set text " time v(clk) v(vin_src)"
+    for {set k 1} {$k <= 15} {incr k} {
+        append text [format " v(q%02d)" $k]
+    }
+    append text "\n"
+    for {set step 0} {$step <= 200} {incr step} {
+        set t [expr {$step * 0.5e-9}]
+        set phase [expr {fmod($t + 10e-9, $::period)}]
+        set clock [expr {$phase < 0.5 * $::period - 1e-12 ? $::vdd : 0.0}]
+        set held [expr {int(floor(($t - $::first_edge - 8e-9) / $::period + 1e-9)) + 1}]
+        set vin [expr {0.800 + 0.010 * max(0, $held)}]
+        set line [format " %.6e %g %.6f" $t $clock $vin]
+        for {set k 1} {$k <= 15} {incr k} {
+            set q 0.0
+            if {$k <= 2 && $t >= $::first_edge + $k * $::period + 3.4e-9 - 1e-12} {
+                set q $::vdd
+            }
+            if {$k == 3 && $t >= $::first_edge + 3 * $::period + 3.4e-9 - 1e-12} {
+                set q 0.9
+            }
+            append line " $q"
+        }
+        append text "$line\n"
+    }
+    return $text
+}
+
+write_file steps_table.txt [steps_table_text]

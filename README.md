@@ -69,6 +69,7 @@ with their attempts.
 | sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.658 | 0.799 | 0.632 |
 | sampler_pedestal_low (project) | sampler.ped_low_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +0.86 / -0.50 / **-3.10** | +1.30 / -0.91 / **-4.21** | +2.42 / +0.47 / -2.26 |
 | sampler_pedestal_high (project) | sampler.ped_high_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +2.19 / +0.26 / -1.82 | **-2.66 / -3.08 / -3.64** | **+11.40 / +6.59** / +2.11 |
+| model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0 | 0.125 |
 
 The array rows come from `signoff run signoff/tyrwin_array.toml`, which also passes DRC (KLayout's deck and
 Magic's full rules), LVS and extraction (16,555 um2, 676.5 fF of wiring) and catches the planted layout fault.
@@ -89,6 +90,22 @@ slope S moves a decision by about 0.09 x S x the time from the sampling edge to 
 6.4 ns at ss), so a quarter LSB of error allows 7 mV/ns at ss. A full-window 6.5 MHz sine peaks at 5.2 mV/ns,
 and sine_margin counts this effect. The func and ramp benches change their level after every latch has
 decided.
+
+The real-number model (model/tyrwin_model.sv) gets its parameters at each corner from the model bench. The
+transitions are the fifteen crossings of VH in a DC sweep of ladder and array, the pedestal is VH at the strobe
+less VIN at five input levels, and the wake-up time is the bias settling time after PD falls. The bench then
+runs its own transistor ramp, 140 steps of 2 mV through the fifteen SR outputs, and the model in Icarus on the
+same ramp, and compares the transitions. The encoder is left out of this ramp to save CPU time, and two kit
+inverters on each Q and four on CKE stand in for its input load. Q_k is read 1 ns before the next edge, and
+transition k lies midway between the first step with Q_k high and the step before it. A later step with Q_k low
+again is counted and printed as non-monotonic and does not move the transition. None has been seen. Both sets
+of transitions lie on the same 2 mV grid, so the agreement is read in steps of 0.125 LSB. The model_agreement
+figures are from `signoff sim signoff/tyrwin.toml model --corner C` on the working tree of this change. At ff
+the four lowest transistor transitions lie one step below the model's. There the pedestal is largest (-2.3 mV
+at 0.772 V) and the strobe comes 2.64 ns after the edge, and the array's output has not yet followed VH all the
+way. At the strobe, the array's first output pair crosses at 787.3 mV of VIN, 1.6 mV below the model's
+788.9 mV. The bench takes about 740 CPU-s a
+corner, of which the ramp is 650 s, on a loaded machine.
 
 ![The drawn preamplifier array](doc/array_layout.png)
 

@@ -114,3 +114,35 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 - **PMOS drain and source swapped.** The kit's pfet symbols have the drain at (20, 30) and the source at
   (20, -30), the reverse of the nfet symbols, so a label placed by the nfet's coordinates lands on the other
   terminal. Labels on PMOS devices follow the pfet symbol.
+
+## Model and logic bench
+
+- **Model file path not passed down.** Icarus 13 cannot set a `string` parameter from another parameter
+  ("Unable to bind variable"). The benches give the model's `PARAMS` a literal through a macro
+  (`-DMODEL_PARAMS="path"`).
+- **Thermometer bit not forceable.** Icarus forces a bit-select of a variable only with a constant index and a
+  constant value. A generate loop gives each thermometer bit its own force and release.
+- **False unknown in the reset test.** Sampling on every output change counted one unknown when PD rose,
+  because the cleared registers update one by one within the same time step. The test samples 1 ps after a
+  change.
+- **Buck record read one code off.** VIN printed with six decimals rounded onto transition 9 (0.916000 V).
+  The record prints nine decimals.
+- **Kit models without HSPICE compatibility.** A `.spiceinit` written into the model bench's run folder to
+  set one thread shadowed the one that the sign-off run provides, and the kit's models ran without their
+  compatibility mode (tt pedestal -1.02 mV instead of -0.47 mV). The bench writes no `.spiceinit`.
+- **Model ramp one edge short.** Each step is read just before the following edge, so the transistor ramp
+  must run one period past its last sample. The bench stops it one period and 1 ns after the last edge.
+
+## Encoder flow
+
+- **Delay cells as port buffers.** The stock `buffer_ports` placed 21 clkdlybuf4s15_1 delay cells on the
+  ports, which cost 0.13 ns of setup slack at the slow corner. BUFFER_PORTS_ARGS now names
+  sky130_fd_sc_hd__buf_2.
+- **conb_1 padding lost between steps.** OpenROAD keeps placement padding for the session only, not in the
+  database, so the padding of the one conb_1 is set again in each step's PRE hook and in POST_CTS_TCL.
+
+## Run time
+
+- **Sampler bench at 270 CPU-s a run.** A 5 ps step over 380 ns forced 76,000 time points, and the two
+  pedestal rows run it at twelve corner and supply points. A 20 ps step reads every pedestal within 0.06 mV
+  and tau within 0.001 ns of the finer one in a third of the time (tt, 1.8 V).
