@@ -38,7 +38,7 @@ estimate of R13 was computed from that cut's own array and latch samples before 
        switch charge changes with VIN.
      - risks model agreement
      - The model takes the pedestal as a function of input from the sampler bench's five levels.
-     - model bench (not built yet, listed in pending)
+     - model bench, row model_agreement (0.125, 0 and 0.125 LSB at tt, ss and ff)
    * - R4
      - No budget for static error: pedestal plus end-crossing error inside the old budgets moves a mid-code level
        of code 14 to 15, and static error plus sine lag reached 17.6 mV.
@@ -59,7 +59,7 @@ estimate of R13 was computed from that cut's own array and latch samples before 
      - risks logic bench
      - PD clears every encoder register asynchronously; the reset test raises PD after time zero with the
        clock stopped.
-     - ``tests/encoder_tb.sv`` in Icarus; the logic bench and reset test rows are not built yet (pending)
+     - ``tests/encoder_tb.sv`` in Icarus; the logic bench's reset test, row logic_reset (0 unknown outputs)
    * - R7
      - The bias start-up was budgeted without its load. The eight tails put about 1 pF on VBN, which takes 30 to
        60 ns to charge from a small branch.
@@ -71,7 +71,8 @@ estimate of R13 was computed from that cut's own array and latch samples before 
        while the bias restarts.
      - minor
      - The datasheet requires PD high while VDD ramps and PD pulses of at least one clock period.
-     - logic bench (not built yet, listed in pending)
+     - logic bench with PD pulses of 3, 6 and 12 ns among longer ones, row logic_bench (0 failures); wakeup
+       bench's one-period pulse
    * - R9
      - The full-circuit benches were estimated at a third of their real CPU time, so long runs could hit the
        default 30-minute limit.
@@ -123,7 +124,7 @@ estimate of R13 was computed from that cut's own array and latch samples before 
      - A VIN step during hold reaches VH at 9.4 to 9.8 % through the pfet wells on VIN, so a level that moves
        before the latches decide moves the decision.
      - minor
-     - No circuit change. The feedthrough and the input slope it allows are stated with the results; the sine
+     - No circuit change. The feedthrough and the input slope it allows are stated in the datasheet; the sine
        bench charges it in sine_margin, and func and ramp change their level after the decision.
      - ``sampler`` bench (sampler.feedthrough_pct, 9.1 to 9.3 %); row sine_margin. An input slope S moves the
        decision by about 0.09 x S x the time from the sampling edge to the decision (4.1 ns at tt, 6.4 ns at

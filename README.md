@@ -45,141 +45,129 @@ whole cycle, so they are the encoder's thermometer register.
 
 ## Results
 
-The preamplifier array is drawn (`scripts/array_layout.tcl`, ten units in one row, each pair A B B A, with load
-and averaging dummies and a substrate ring). Its extracted netlist (capacitance only) replaces the schematic in
-every bench of `signoff/tyrwin.toml` except `offset`, which keeps the array's schematic because the
-specification puts the offset rows on the schematic. Every other block is its schematic with estimated wire
-loads. In the table, "ext" marks a figure simulated with the extracted array and "sch" one with the array's
-schematic. The runs are `signoff sim signoff/tyrwin.toml BENCH --corner C` on 2026-12-23 on the working tree
-that became commit 8f2067f, except where a row names another run. Rows not met stand in `signoff/pending`
-with their attempts.
+doc/datasheet.md describes the converter for its users and gives every figure. In short, from the CI run of
+commit 5345d04 (`make check` in a clean clone with an empty HOME, 44 minutes on 8 cores), where "ext" means the
+drawn array extracted and every other block its schematic:
 
 | Row | Figure | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | | |
-| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext (ss, ff), sch (tt) | 3 | 3 | 3 |
-| wakeup_pulse (project) | wakeup.pulse_cycles | <= 10 | ext (ss, ff), sch (tt) | 3 | 3 | 2 |
-| wakeup_pulse_ready (project) | wakeup.pulse_ready_edge | edge 10 | ext (ss, ff), sch (tt) | 10 | 10 | 10 |
-| sine | sine.max_error_lsb | <= 1 LSB | ext (ss, ff), sch (tt) | 1 | 1 | 1 |
-| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext (ss, ff), sch (tt) | 1.51 | 3.15 | 4.05 |
-| array_dnl (drawn array) | array.dnl_max_lsb | <= 0.5 LSB | ext | 0.068 | 0.052 | 0.101 |
-| array_crossing (project) | array.err_max_mv | <= 2 mV | ext | 0.82 | 1.35 | 1.45 |
-| array_gain (project) | array.gain_min | >= 4 | ext | 6.35 | 7.40 | 5.30 |
-| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | **0.749** | | **1.031** |
-| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.658 | 0.799 | 0.632 |
-| sampler_pedestal_low (project) | sampler.ped_low_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +0.86 / -0.50 / **-3.10** | +1.30 / -0.91 / **-4.21** | +2.42 / +0.47 / -2.26 |
-| sampler_pedestal_high (project) | sampler.ped_high_mv, at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +2.19 / +0.26 / -1.82 | **-2.66 / -3.08 / -3.64** | **+11.40 / +6.59** / +2.11 |
+| function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | 16 | 16 |
+| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 3 | 3 | 3 |
+| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 3, 10 | 2, 10 |
+| power | power.power_mw | <= 2.0 mW | ext | 1.104 | | |
+| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 1.93 |
+| sine | sine.max_error_lsb | <= 1 LSB | ext | 1 | 1 | 1 |
+| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 1.82 | 3.20 | 3.68 |
+| dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
+| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 0.85 to 1.67 | | |
 | model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0 | 0.125 |
+| bias_startup | startup.settle_ns | <= 100 ns | sch | 39.1 | 41.3 | 36.5 |
+| bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | -5.81 | -6.10 | -5.53 |
+| logic_bench, logic_reset | logic.failures, unknown_outputs | 0 | RTL in the model | 0, 0 | | |
+| flow_setup, flow_hold, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | routed encoder | 8.12, 0.18, 0 | | |
+| array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | 0.82, 6.35 | 1.34, 7.40 | 1.45, 5.30 |
+| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | **0.749** | | **1.031** |
+| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +0.85 / -0.46 / **-3.08** | +1.25 / -0.97 / **-4.24** | +2.43 / +0.46 / -2.32 |
+| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +2.10 / +0.31 / -1.82 | **-2.78 / -3.15 / -3.60** | **+11.43 / +6.59** / +2.12 |
+| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | **1.77** |
 
-The array rows come from `signoff run signoff/tyrwin_array.toml`, which also passes DRC (KLayout's deck and
-Magic's full rules), LVS and extraction (16,555 um2, 676.5 fF of wiring) and catches the planted layout fault.
-The chain_dnl figures are from 30 fixed-seed samples before the offset sweep went to 1 mV steps. The sampler
-rows are from the hold capacitor of 6 x 6 um, chosen because the drawn array's VH load put tau at ss at
-0.821 ns with the 7 x 7 um capacitor. The rows of the first cut that this session did not run again (power,
-powerdown, dnl, the offset sigmas, bias, latch and clock generator rows) are given in the previous results of
-commit f4dd5dd: power 1.102 mW at tt, power-down 1.93 uA at ff, DNL 0.125 LSB, offset sigmas 0.85 to 1.67 mV,
-bias start-up 36.5 to 41.3 ns, latch decision 0.56 to 1.64 ns and energy 51.7 to 97.1 fJ, latch offset sigma
-12.6 mV, strobe delay 2.64 to 4.74 ns, and the clock gate's power-down current 1.77 uA at ff (open).
+The tyrwin configuration ends SIGNOFF OPEN: 40 of its 44 spec items pass and the four in bold stand in
+`signoff/pending` with their attempts. Its three planted faults (latch 7's inputs swapped, caught by
+function_tt; the ladder's top half unit mislabelled, caught by array_crossing; a wrong index in the encoder's
+majority of three, caught by logic_bench) are caught. `signoff run signoff/tyrwin_array.toml` ends SIGNOFF
+PASS: DRC (KLayout's deck and Magic's full rules), LVS, extraction (16,555 um2, 676.5 fF of wiring), the
+array's DNL row (0.068, 0.052 and 0.101 LSB in its own bench) and the planted layout fault. The block rows
+not listed here (sampler tau, latch, strobe delay) are in the datasheet.
+
+The real-number model (model/tyrwin_model.sv) takes its transitions from the array's DC sweep, its pedestal
+from a sampler deck and its wake-up time from the start-up deck, all at the corner it runs at. The model
+bench then runs its own transistor ramp through the fifteen SR outputs, with two kit inverters on each Q and
+four on CKE in place of the encoder, and the model in Icarus on the same ramp. Both sets of transitions lie on
+the same 2 mV grid, so the agreement is read in steps of 0.125 LSB. The logic bench runs the encoder RTL
+inside the model with a nominal parameter file, and the flow bench takes the encoder through the stock
+OpenROAD flow at the slow and fast libraries with a 5 % derate.
 
 The block benches were also run at the crossings of the supply, temperature and passives ranges (`make
-crossings`, outside CI, schematic); `doc/crossings.md` has every figure. The pedestal moves with the supply,
-so both pedestal rows now run at 1.62, 1.8 and 1.98 V at every corner and stand open.
-
-A VIN change during hold reaches VH at 9.1 to 9.3 % (sampler.feedthrough_pct, extracted array). An input
-slope S moves a decision by about 0.09 x S x the time from the sampling edge to the decision (4.1 ns at tt,
-6.4 ns at ss), so a quarter LSB of error allows 7 mV/ns at ss. A full-window 6.5 MHz sine peaks at 5.2 mV/ns,
-and sine_margin counts this effect. The func and ramp benches change their level after every latch has
-decided.
-
-The real-number model (model/tyrwin_model.sv) gets its parameters at each corner from the model bench. The
-transitions are the fifteen crossings of VH in a DC sweep of ladder and array, the pedestal is VH at the strobe
-less VIN at five input levels, and the wake-up time is the bias settling time after PD falls. The bench then
-runs its own transistor ramp, 140 steps of 2 mV through the fifteen SR outputs, and the model in Icarus on the
-same ramp, and compares the transitions. The encoder is left out of this ramp to save CPU time, and two kit
-inverters on each Q and four on CKE stand in for its input load. Q_k is read 1 ns before the next edge, and
-transition k lies midway between the first step with Q_k high and the step before it. A later step with Q_k low
-again is counted and printed as non-monotonic and does not move the transition. None has been seen. Both sets
-of transitions lie on the same 2 mV grid, so the agreement is read in steps of 0.125 LSB. The model_agreement
-figures are from `signoff sim signoff/tyrwin.toml model --corner C` on the working tree of this change. At ff
-the four lowest transistor transitions lie one step below the model's. There the pedestal is largest (-2.3 mV
-at 0.772 V) and the strobe comes 2.64 ns after the edge, and the array's output has not yet followed VH all the
-way. At the strobe, the array's first output pair crosses at 787.3 mV of VIN, 1.6 mV below the model's
-788.9 mV. The bench takes about 740 CPU-s a
-corner, of which the ramp is 650 s, on a loaded machine.
+crossings`, outside CI, schematic); doc/crossings.md has every figure.
 
 ![The drawn preamplifier array](doc/array_layout.png)
 
-The picture is made from the GDS by `scripts/layout_png.py` (`make layout-png`).
-
-![100 codes of the 6.5 MHz sine at tt](doc/sine_tt.png)
-
-The sine plot (schematic, the sine bench at tt of commit 939a675) was made by `scripts/plot_codes.tcl`, as
-`make sim` makes it.
+The picture is made from the GDS by `scripts/layout_png.py` (`make layout-png`). The datasheet's plots come
+from the CI run's benches by `make datasheet-plots`.
 
 ## Commands
 
-    make sim      # the 6.5 MHz sine at tt: prints the 100 codes and writes build/sine_tt.png
-    make check    # the Tcl tests, then signoff run signoff/tyrwin.toml
+    make check             # the Tcl tests, then signoff run on every configuration in signoff/
+    make sim               # the 6.5 MHz sine at tt: prints the 100 codes and writes build/sine_tt.png
+    make flow              # the encoder through the stock OpenROAD flow, into build/flow
+    make model-records     # the model's long records (PARAMS=FILE, else nominal parameters)
+    make model-records-tt  # the same with the parameters that the model bench takes at tt
+    make overrange         # inputs outside the window at tt, ss and ff, for the datasheet
+    make crossings         # block benches at the crossings of the ranges
+    make datasheet-plots   # the datasheet's plots from the runs of the last make check
 
 `make check` is the project's test command, and `.ci/run` runs it in a clean clone. The sign-off is made by
 `signoff`, a tool that the project needs and does not contain (`signoff help`). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
 which CI prints.
 
-Both commands run `make setup` first, which installs the Debian packages they use (tcl, and gnuplot-nox for
-the plot) where they are missing and stops if a tool of the machine image or the kit is absent.
+`make check` and `make sim` run `make setup` first, which installs the Debian packages they use (tcl, and
+gnuplot-nox for the plots) where they are missing and stops if a tool of the machine image (ngspice,
+xschem, Yosys, Icarus, Magic, Netgen, KLayout, OpenROAD and its flow scripts, signoff) or the kit is absent.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: sampler, ladder, preamplifier, latch, bias, clock generator |
-| spice/ | tyrwin_array (eight pairs, averaging network, termination, dummies) and the top level |
+| spice/ | tyrwin_array (eight pairs, averaging network, termination, dummies), the front end up to the SR outputs, and the top level |
 | rtl/ | the encoder in SystemVerilog |
-| scripts/ | netlisting, encoder synthesis to kit cells, the array's layout in Magic, plots, CPU times, the crossings table |
-| benches/ | ngspice decks, one for each bench of `signoff/tyrwin.toml` |
-| measure/ | Tcl post-processing of the converter benches, and the offset bench's two decks |
-| tests/ | tcltest cases of the measurements, the encoder's Icarus bench, planted faults |
-| doc/ | design review table, design failures, corner crossings, the layout picture |
-| crossings/ | the configuration of the crossings runs, outside CI |
+| model/ | the real-number model and its Icarus benches (model ramp, code density, buck record) |
+| flow/ | the encoder's configuration and SDC for the stock OpenROAD flow |
+| scripts/ | netlisting, encoder synthesis and its Icarus image, the array's layout in Magic, plots, CPU times, the crossings table, the model records |
+| benches/ | ngspice decks and the converter fixtures |
+| measure/ | Tcl post-processing and the command benches (offset, model, logic, flow) |
+| tests/ | tcltest cases of the measurements, the encoder, logic and reset benches in Icarus, planted faults |
+| doc/ | datasheet, design review table, design failures, corner crossings, plots and the layout picture |
+| crossings/ | the configuration of the crossings and overrange runs, outside CI |
 
 Leaf cells are netlisted by xschem with the kit's symbols, which write junction areas. Estimated wire loads
 are capacitors named CW on the long nets; the drawn array has none, since its extraction holds them. The build
-writes the array's .mag and GDS into build/layout, and neither is committed. The encoder is synthesised by `scripts/synth_encoder.tcl` with Yosys
-to sky130_fd_sc_hd (59 cells) and written as a SPICE subcircuit of kit cells, which every full-converter bench
-simulates as transistors. No bench uses the encoder in d_cosim or the model-free ramp.
+writes the array's .mag and GDS into build/layout, and neither is committed. The encoder is synthesised by
+`scripts/synth_encoder.tcl` with Yosys to sky130_fd_sc_hd (59 cells) and written as a SPICE subcircuit of kit
+cells. `scripts/encoder_cosim.tcl` compiles the same gate netlist with the kit's Verilog models into an Icarus
+image and wraps it in a d_cosim subcircuit, with one kit inverter on each input for every cell pin that the
+input drives and a kit buffer on each output.
 
 ## Benches
 
 Every full-converter bench drives VIN through 500 Ohm, REFH and REFL through 10 Ohm, CLK through 50 Ohm with
-100 ps edges and PD through 50 Ohm, and loads each output with one kit inverter. In func and ramp the input
+100 ps edges and PD through 50 Ohm, and loads each output with one kit inverter (benches/fixture.inc). The
+func, wakeup, power and powerdown benches simulate the whole converter with every encoder gate as transistors
+(benches/converter.inc). The sine and ramp benches take the front end on transistors and the same gate netlist
+in Icarus through d_cosim (benches/converter_cosim.inc), which halves their time. In func and ramp the input
 level changes 8 ns after a sampling edge, after every latch has decided and before the next track phase.
+Every simulation uses KLU, which takes about a quarter off the converter benches.
 
-CPU seconds of each bench run at each corner in the full sign-off of `.ci/run` in a clean clone of commit
-f1f401e (ngspice's analysis time, from `tclsh scripts/cpu_times.tcl`), before the array was drawn. That run
-took 29 minutes on 8 cores. These times have not been measured again in a full run. Single runs of this
-session, on a loaded machine, took longer: func at tt 644 s on the schematic and 900 s with the extracted
-array, wakeup (now 62 cycles with the power-down pulse) 769 s at tt and 1,232 to 1,246 s at ss and ff, sine
-1,626 s at tt, the array bench 49 s a corner with the extracted array and 1 mV steps, and the offset bench about
-40 s a sample.
+CPU seconds of each bench run in the CI run of commit 5345d04 (ngspice's analysis time, from `tclsh
+scripts/cpu_times.tcl`; the command benches print their own). The whole run took 44 minutes on 8 cores, of
+which the tyrwin configuration's spec check took 38 and its faults 6.
 
 | Bench | What it runs | tt | ss | ff |
 |---|---|---|---|---|
-| func | 42 samples, 16 mid-code levels twice | 366 | 388 | 367 |
-| wakeup | 0.908 V, 40 cycles after PD falls (now 62 cycles with a PD pulse) | 360 | 338 | 318 |
-| power | the sine, 40 cycles, average of the last 30 | 379 | | |
-| powerdown | PD high, 10 cycles | | | 43 |
-| sine | 100 conversions of 6.5 MHz after 11 wake cycles | 885 | 878 | 772 |
-| ramp | 140 steps of 2 mV after 11 wake cycles | 1051 | 1017 | 999 |
-| array | DC sweep of ladder and array | 19 | 20 | 16 |
-| offset | the same sweep, 30 mismatch samples (now with fifteen latch searches, at tt and ff) | 573 (all) | | |
-| sampler | five levels, a step, three small steps, real clock generator | 46 | 51 | 45 |
-| latch | +-1 mV decisions and energy | 4 | 2 | 3 |
-| latch_offset | offset search, 30 mismatch samples | 57 (all) | | |
-| clkgen | strobe and phase timing, power-down current | 61 | 60 | 53 |
-| startup | PD release and supply ramp with the eight tails | 2 | 3 | 2 |
-| bias_loop | loop gain with the eight tails | < 1 | < 1 | < 1 |
+| ramp | 140 steps of 2 mV after 11 wake cycles, encoder in Icarus | 1209 | 1226 | 1232 |
+| sine | 100 conversions of 6.5 MHz after 11 wake cycles, encoder in Icarus | 1170 | 1024 | 994 |
+| wakeup | 0.908 V, 62 cycles with a PD pulse | 746 | 754 | 741 |
+| model | array sweep, sampler, start-up and a 140-step ramp to the SR outputs | 693 | 684 | 676 |
+| func | 42 samples, 16 mid-code levels twice | 613 | 610 | 609 |
+| power | the sine, 40 cycles, average of the last 30 | 598 | | |
+| powerdown | PD high, 10 cycles | | | 78 |
+| clkgen | strobe and phase timing, power-down current | 63 | 74 | 64 |
+| sampler | five levels, a step, three small steps; twelve runs over corners and supplies | 59 to 65 a run | | |
+| array | DC sweep of ladder and array | 34 | 40 | 31 |
+| offset | sweep and fifteen latch searches, 30 mismatch samples at tt and at ff | 639 for all 60 | | |
+| latch, startup, bias_loop | | 3, 4, < 1 | 3, 4, < 1 | 3, 4, < 1 |
+| flow | the stock OpenROAD flow on the encoder, NUM_CORES = 2 | about 150 CPU-s by `make flow` alone; not timed in the CI run | | |
 
-ngspice reports only the last analysis of each latch_offset sample, so that figure is the user time of
-`signoff sim` for the 30 samples instead (the run of the table above). The whole sign-off is about 9,100
-CPU seconds, and the ramp, at about 17 CPU-minutes a corner, is its longest single run.
+The sampler bench's 5 ps step went to 20 ps in this change, which reads every pedestal within 0.06 mV of the
+finer step in a third of the time.

@@ -1,0 +1,237 @@
+# TYRWIN datasheet
+
+TYRWIN is a 4-bit, 50 MS/s window flash ADC hard macro on SKY130, built for the digital control loop of a buck
+converter. It converts a 256 mV window centred on 0.9 V in 16 steps of 16 mV, gives each code one clock cycle
+after its sample, and comes back from power-down with valid codes within 10 cycles, so the loop can switch it
+off between pulses in light load.
+
+## How it works
+
+A CMOS transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, the pfet's well on VIN) tracks VIN while CLK is low
+and samples it on the rising edge onto a 6 x 6 um MIM capacitor. The held voltage VH drives the gates of eight
+nfet_01v8_lvt pairs with res_high_po loads. Pair j compares VH with tap T(2j-1) of a res_high_po ladder between
+REFL and REFH. A resistor network averages neighbouring outputs, so the eight pairs give fifteen zero crossings,
+and two termination resistors crossed between the end nodes hold crossings 1 and 15 in place. The pairs are
+drawn as a matched row of ten units (A B B A pairs, with dummies), and every converter figure below is simulated
+with that extracted layout.
+
+A fixed delay after the edge, the strobe STB fires fifteen StrongARM latches. NAND SR latches hold their
+decisions for the rest of the cycle, so they serve as the thermometer register. The encoder (59 cells of
+sky130_fd_sc_hd) removes single bubbles by a majority of three, encodes the code and registers D[3:0] on the
+next rising edge. A constant-gm mirror biases the tails. PD switches off the bias, the tails and every clock,
+and the SR latches and the encoder's registers are cleared while it is high.
+
+![The drawn preamplifier array](array_layout.png)
+
+The array occupies 16,555 um2 and adds 676.5 fF of wiring (extracted with capacitance only).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | analog in | input; window 0.772 to 1.028 V |
+| REFH, REFL | analog in | ladder ends, 1.028 V and 0.772 V |
+| CLK | in | 50 MHz, 50 % duty; the rising edge samples |
+| PD | in | power-down, active high, asynchronous |
+| D3..D0 | out | binary code, registered on the rising CLK edge; 0 while PD is high |
+| READY | out | high from the tenth rising CLK edge after PD falls; 0 while PD is high |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V; PD must be high while VDD ramps |
+| Temperature | -40 C (slow corner) to 85 C (fast corner) |
+| Reference drive | REFH and REFL from sources of 10 Ohm or less; the ladder draws about 64 uA |
+| Input drive | 500 Ohm source or lower |
+| Clock | 50 MHz, 50 % duty, edges of 100 ps |
+| PD pulse | at least one clock period for a full restart; a shorter one still clears the outputs |
+| Load | one standard-cell input on each output |
+
+The three corners used throughout are tt (1.8 V, 27 C, nominal passives), ss (1.62 V, -40 C, high resistance
+and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
+
+## Timing
+
+| Event | tt | ss | ff |
+|---|---|---|---|
+| Sampling instant | CLK rising edge | | |
+| Strobe STB after the CLK edge | 3.36 ns | 4.74 ns | 2.64 ns |
+| Latch and SR decision after STB, 1 mV at the latch | 0.77 ns | 1.64 ns | 0.56 ns |
+| D and READY | registered on the next rising edge | | |
+| Latency | one cycle: the sample of edge n is on D after edge n+1 | | |
+
+The strobe and decision times are from the clkgen and latch block benches (schematic). The encoder's routed
+netlist has 8.12 ns of setup slack and 0.18 ns of hold slack with these inputs at the slow and fast libraries
+and a 5 % derate (flow bench).
+
+VIN may change at any time in the track phase. A step during hold reaches VH through the pfet's well and the
+switch overlap capacitance: 9.2 % of the step appears on VH (sampler bench, feedthrough_pct, 9.1 to 9.3 % over
+the corners). A decision moves by about 0.09 times the input slope times the time from the sampling edge to the
+decision. To keep that under a quarter LSB (4 mV) at ss, where the decision comes 6.4 ns after the edge (4.74 ns
+of strobe delay and 1.64 ns in the latch), the input must change by less than 7 mV/ns in hold, which a buck converter's output meets by a wide margin. The
+sine_margin row counts this effect with the pedestal and the track lag.
+
+## Power-down and wake-up
+
+While PD is high, D and READY are 0, the thermometer is cleared and the clock generator holds every internal
+clock low. When PD falls, the bias settles within about 40 ns, the first valid code is on D a few cycles later,
+and READY rises on the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the
+count in the same way.
+
+![Wake-up at tt](wakeup_tt.png)
+
+The figures are from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run signoff/tyrwin.toml`), with the array extracted, every other block its schematic and the
+encoder as transistors.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 3 | 3 | 3 |
+| Edge from which READY is high | 10 | 10 | 10 |
+| Cycles after a one-period PD pulse in conversion | 3 | 3 | 2 |
+| Edge after that pulse from which READY is high | 10 | 10 | 10 |
+| Bias within 2 % of its final current after PD falls (limit 100 ns) | 39.1 ns | 41.3 ns | 36.5 ns |
+
+The picture is the wake-up bench at tt of that run (`make datasheet-plots`, scripts/plot_wakeup.tcl). The code
+shows the latches' first decisions before the bias has settled (code 7 on edge 2), then 8 from edge 3 on. The
+spike at 50 ns is the change from 7 to 8 (0111 to 1000) drawn through the outputs' edges.
+
+## Electrical characteristics
+
+Every figure is from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance
+only and every other block its schematic with estimated wire loads; "sch" means the schematic throughout.
+The func, wakeup, power and powerdown benches simulate the encoder as transistors, and the sine and ramp
+benches take the same gates in Icarus. A figure in bold misses its limit and is listed under open items.
+
+| Parameter | Condition | tt | ss | ff | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| Resolution | | 4 bits | | | | |
+| Window | REFL to REFH | 0.772 to 1.028 V | | | | |
+| Mid-code levels converted right | 16 levels, two conversions each | 16 | 16 | 16 | 16 | ext |
+| DNL, worst | 2 mV ramp, step quantisation included | 0.125 LSB | 0.125 LSB | 0.125 LSB | 0.5 LSB | ext |
+| INL, worst | 2 mV ramp | 0.063 LSB | 0.063 LSB | 0.063 LSB | | ext |
+| Largest code error | 6.5 MHz full-window sine, 100 conversions | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ext |
+| VH at the strobe less VIN at its edge | the same sine | 1.82 mV | 3.20 mV | 3.68 mV | 10 mV | ext |
+| Largest crossing error | DC sweep of ladder and array, no mismatch | 0.82 mV | 1.34 mV | 1.45 mV | 2 mV | ext |
+| Smallest array gain | at the fifteen crossings | 6.35 | 7.40 | 5.30 | 4 | ext |
+| Crossing offset sigma | 30 fixed-seed samples, each crossing | 0.85 to 1.67 mV | | | 4 mV (stretch 2.5) | sch |
+| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | **0.749 LSB** | | **1.031 LSB** | 0.5 LSB | sch |
+| Pedestal at 0.772 V | at the corner's own supply | -0.46 mV | +1.25 mV | -2.32 mV | 2.5 mV | ext |
+| Pedestal at 1.028 V | at the corner's own supply | +0.31 mV | **-2.78 mV** | +2.12 mV | 2.5 mV | ext |
+| Track time constant | 500 Ohm source | 0.658 ns | 0.799 ns | 0.632 ns | 0.8 ns | ext |
+| Hold feedthrough | VIN step in hold | 9.2 % | 9.1 % | 9.3 % | | ext |
+| Strobe delay | after CLK rise | 3.36 ns | 4.74 ns | 2.64 ns | 2 to 5.5 ns | sch |
+| Latch decision | 1 mV, after STB | 0.77 ns | 1.64 ns | 0.56 ns | 3 ns | sch |
+| Latch energy | one conversion | 70.7 fJ | 51.7 fJ | 97.1 fJ | 100 fJ | sch |
+| Latch offset sigma | 30 samples | 12.6 mV | | | 15 mV | sch |
+| Power | VDD, REFH and REFL at 50 MS/s | 1.104 mW | | | 2.0 mW | ext |
+| Power-down current | PD high, CLK running, 85 C | | | 1.93 uA | 5 uA | ext |
+| Clock generator current in power-down | the same | | | **1.77 uA** | 1 uA budget | sch |
+| Bias loop gain peak | with the eight tails | -5.81 dB | -6.10 dB | -5.53 dB | -2 dB | sch |
+
+The power at tt splits into 1.088 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
+are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.24 mV (ss, 1.98 V) and +11.43 mV (ff,
+1.62 V); see open items.
+
+## Transfer curve
+
+![Transfer curve, DNL and INL from the ramp at tt](ramp_tt.png)
+
+The ramp bench steps VIN by 2 mV from 0.760 V, one conversion a step, and places each transition midway
+between the two steps either side of it. At tt the transitions lie at 787, 805, 821, 837, 853, 869, 885, 901,
+917, 933, 949, 963, 979, 995 and 1011 mV, against ideal levels of 788 to 1012 mV in 16 mV steps. Every DNL
+and INL figure is a whole number of 2 mV steps (0.125 LSB), and the worst DNL is one step at every corner. The
+plot is the ramp at tt of the CI run (scripts/plot_ramp.tcl).
+
+## Sine
+
+![100 codes of the 6.5 MHz sine at tt](sine_tt.png)
+
+The sine bench converts 100 samples of a 6.5 MHz sine across the full window (13 cycles in 100 samples, so
+every sample falls at a new phase). No code is more than 1 LSB from the ideal code of the input at its sampling
+edge at any corner, and the held voltage at the strobe stays within 1.82 mV (tt), 3.20 mV (ss) and 3.68 mV
+(ff) of VIN at the edge. The plot is the run at tt (scripts/plot_codes.tcl).
+
+## Inputs outside the window
+
+Each input outside the window gives code 0 or 15, and the next conversion inside the window is right. The
+overrange bench (benches/overrange.sp, `make overrange`) converts ten inputs outside the window, each followed by
+a mid-code input at the far end of the window (0.796 V after a high input, 1.004 V after a low one). It was run
+with `signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff` on commit 5345d04 (extracted
+array, other blocks schematic, encoder in Icarus).
+
+| Corner | Lowest input tested | Highest input tested | Pairs right |
+|---|---|---|---|
+| tt, 1.8 V | -0.4 V | 2.2 V (VDD + 0.4 V) | 10 of 10 |
+| ss, 1.62 V | -0.4 V | 2.02 V (VDD + 0.4 V) | 10 of 10 |
+| ff, 1.98 V | -0.4 V | 2.38 V (VDD + 0.4 V) | 10 of 10 |
+
+So at every corner the conversion after an input anywhere from 0.4 V below ground to 0.4 V above the supply is
+right. Inputs further out were not simulated, and the junction current that an input beyond the supplies
+draws through the switch was not measured.
+
+## Model
+
+model/tyrwin_model.sv is a real-number SystemVerilog model of the whole converter for loop simulations. The
+held voltage is VIN at the rising CLK edge plus the pedestal, interpolated over five input levels. Comparator k
+reports held > transition_k 5 ns after the edge, and the thermometer drives the encoder RTL itself, so D and
+READY have the real latency and bubble correction. During PD and for the wake-up time after it falls, every
+sample gives an all-zero thermometer, never an unknown. The parameters come from a plain text file:
+
+```
+transition 1 0.787570
+...
+pedestal 0.772 -0.000471
+...
+wakeup_ns 39.065
+```
+
+The model bench (`signoff sim signoff/tyrwin.toml model --corner C`) writes this file at each corner from block
+simulations at that corner. The transitions are the fifteen crossings of VH in a DC sweep of ladder and array,
+the pedestal is VH at the strobe less VIN at five levels, and the wake-up time is the bias settling time. The
+bench then compares the model with its own transistor ramp of 2 mV steps through the SR outputs.
+
+In the CI run the model's fifteen transitions agree with its transistor ramp within 0.125 LSB at tt, 0 at ss
+and 0.125 LSB at ff (limit 0.3 LSB), one 2 mV step being the finest difference that the ramp can show. At ff
+the lowest four transistor transitions lie one step below the model's, because the array has not quite
+followed the pedestal by the strobe, 2.64 ns after the edge. The bench's wake-up times are 39.1, 41.3 and
+36.5 ns, and its pedestals run from -0.47 to +0.34 mV at tt, +1.25 to -2.77 mV at ss and -2.35 to +2.16 mV at
+ff over the window. The bench takes about 680 CPU-s a corner, 610 s of it in the transistor ramp.
+
+A loop simulation instantiates the model with the parameter file of the corner it needs:
+
+```
+tyrwin_model #(.PARAMS("tyrwin_model.params")) adc (
+    .VIN(vout_divided), .CLK(clk), .PD(pd),
+    .D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .READY(ready));
+```
+
+and compiles it with rtl/tyrwin_encoder.sv in Icarus (`iverilog -g2012`). Records too long for transistors
+run on the model (`make model-records PARAMS=FILE`, about 8 s). With the tt parameters of the model bench:
+
+| Record | Figures |
+|---|---|
+| Code density of 65,536 samples of a 0.9 V +-140 mV sine (1021 cycles) | DNL 0.065 LSB, INL 0.065 LSB |
+| 20,000 conversions of 0.9 V with 48 mV peak-to-peak ripple at 1 MHz and a -40 mV load step | mean code 7.339, sigma 1.010 LSB, codes 3 to 9, 4.00 codes a ripple period, 1 LSB largest difference from the ideal code |
+
+These are the model's figures, from `make model-records PARAMS=FILE` with the parameter file that
+`signoff sim signoff/tyrwin.toml model --corner tt` wrote on the working tree of commit 5345d04 (`make
+model-records-tt` does both). With the nominal file (ideal transitions, no pedestal) the density DNL and INL
+read 0.0003 LSB, which is the record's own resolution, and the buck record gives the ideal code throughout.
+
+## Open items
+
+These rows of the sign-off are measured and not met. Each stands in signoff/pending with its attempts, and
+none is eased.
+
+| Row | Best figure | Limit | Cause |
+|---|---|---|---|
+| sampler_pedestal_high | +11.43 mV at ff and 1.62 V, -3.60 mV at ss and 1.98 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
+| sampler_pedestal_low | -4.24 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
+| chain_dnl | 0.749 LSB at tt, 1.031 LSB at ff | 0.5 LSB | the latch offset (12.6 mV sigma) refers to the input through array gains of 6.3 and 5.3; three latch attempts within 100 fJ failed |
+| clock_gate_powerdown | 1.77 uA at ff | 1 uA budget | the sampler switch drivers leak at 85 C; the converter's power-down row (1.93 uA against 5 uA) is met |
+
+Everything else in the specification is built and met in the CI run: the main function at every corner, DNL,
+sine, wake-up, power, power-down current, offset, bias start-up and stability, the model's agreement, the
+logic bench and reset test, the encoder's routed timing with no violation, and the four planted faults.
