@@ -13,7 +13,7 @@ nfet_01v8_lvt pairs with res_high_po loads. Pair j compares VH with tap T(2j-1) 
 REFL and REFH. A resistor network averages neighbouring outputs, so the eight pairs give fifteen zero crossings,
 and two termination resistors crossed between the end nodes hold crossings 1 and 15 in place. The pairs are
 drawn as a matched row of ten units (A B B A pairs, with dummies), and every converter figure below is simulated
-with that extracted layout.
+with that extracted layout, except the mismatch rows, which use the array's schematic.
 
 A fixed delay after the edge, the strobe STB fires fifteen StrongARM latches. NAND SR latches hold their
 decisions for the rest of the cycle, so they serve as the thermometer register. The encoder (59 cells of
@@ -70,20 +70,21 @@ VIN may change at any time in the track phase. A step during hold reaches VH thr
 switch overlap capacitance: 9.2 % of the step appears on VH (sampler bench, feedthrough_pct, 9.1 to 9.3 % over
 the corners). A decision moves by about 0.09 times the input slope times the time from the sampling edge to the
 decision. To keep that under a quarter LSB (4 mV) at ss, where the decision comes 6.4 ns after the edge (4.74 ns
-of strobe delay and 1.64 ns in the latch), the input must change by less than 7 mV/ns in hold, which a buck converter's output meets by a wide margin. The
-sine_margin row counts this effect with the pedestal and the track lag.
+of strobe delay and 1.64 ns in the latch), the input must change by less than 7 mV/ns in hold, which a buck
+converter's output meets by a wide margin. The sine_margin row counts this effect with the pedestal and the
+track lag.
 
 ## Power-down and wake-up
 
-While PD is high, D and READY are 0, the thermometer is cleared and the clock generator holds every internal
-clock low. When PD falls, the bias settles within about 40 ns, the first valid code is on D a few cycles later,
+While PD is high, D and READY are 0, the thermometer is cleared and the clock generator stops every internal
+clock. When PD falls, the bias settles within about 40 ns, the first valid code is on D a few cycles later,
 and READY rises on the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the
 count in the same way.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The figures are from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run signoff/tyrwin.toml`), with the array extracted, every other block its schematic and the
-encoder as transistors.
+The figures are from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run
+signoff/tyrwin.toml`), with the array extracted, every other block its schematic and the encoder as transistors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -99,10 +100,11 @@ spike at 50 ns is the change from 7 to 8 (0111 to 1000) drawn through the output
 
 ## Electrical characteristics
 
-Every figure is from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance
-only and every other block its schematic with estimated wire loads; "sch" means the schematic throughout.
-The func, wakeup, power and powerdown benches simulate the encoder as transistors, and the sine and ramp
-benches take the same gates in Icarus. A figure in bold misses its limit and is listed under open items.
+Every figure is from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run
+signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
+schematic with estimated wire loads; "sch" means the schematic throughout. The func, wakeup, power and powerdown
+benches simulate the encoder as transistors, and the sine and ramp benches take the same gates in Icarus. A
+figure in bold misses its limit and is listed under open items.
 
 | Parameter | Condition | tt | ss | ff | Limit | Netlist |
 |---|---|---|---|---|---|---|
@@ -156,10 +158,10 @@ edge at any corner, and the held voltage at the strobe stays within 1.82 mV (tt)
 ## Inputs outside the window
 
 Each input outside the window gives code 0 or 15, and the next conversion inside the window is right. The
-overrange bench (benches/overrange.sp, `make overrange`) converts ten inputs outside the window, each followed by
-a mid-code input at the far end of the window (0.796 V after a high input, 1.004 V after a low one). It was run
-with `signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff` on commit 5345d04 (extracted
-array, other blocks schematic, encoder in Icarus).
+overrange bench (benches/overrange.sp, `make overrange`) converts ten inputs outside the window, each followed
+by a mid-code input at the far end of the window (0.796 V after a high input, 1.004 V after a low one). It was
+run with `signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff` on the working tree of commit
+5345d04 (extracted array, other blocks schematic, encoder in Icarus).
 
 | Corner | Lowest input tested | Highest input tested | Pairs right |
 |---|---|---|---|
@@ -194,8 +196,9 @@ bench then compares the model with its own transistor ramp of 2 mV steps through
 
 In the CI run the model's fifteen transitions agree with its transistor ramp within 0.125 LSB at tt, 0 at ss
 and 0.125 LSB at ff (limit 0.3 LSB), one 2 mV step being the finest difference that the ramp can show. At ff
-the lowest four transistor transitions lie one step below the model's, because the array has not quite
-followed the pedestal by the strobe, 2.64 ns after the edge. The bench's wake-up times are 39.1, 41.3 and
+the lowest four transistor transitions and transition 11 lie one step below the model's and transition 15 one
+step above. There the pedestal is largest at the window's ends, and the array has not quite followed it by the
+strobe, 2.64 ns after the edge. The bench's wake-up times are 39.1, 41.3 and
 36.5 ns, and its pedestals run from -0.47 to +0.34 mV at tt, +1.25 to -2.77 mV at ss and -2.35 to +2.16 mV at
 ff over the window. The bench takes about 680 CPU-s a corner, 610 s of it in the transistor ramp.
 
