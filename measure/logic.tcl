@@ -65,7 +65,7 @@ proc logic::simulate {work name bench params defines} {
     set log [file join $work $name.log]
     set sources [list [file join $root tests $bench] [file join $root model tyrwin_model.sv] \
         [file join $root rtl tyrwin_encoder.sv]]
-    if {[catch {exec iverilog -g2012 -DMODEL_PARAMS="$params" {*}$defines -o $image {*}$sources 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -DMODEL_PARAMS="$params" {*}$defines -o $image {*}$sources 2>@1} output]} {
         error "iverilog failed on $bench\n$output"
     }
     set status [catch {exec vvp -n $image 2>@1} output]

@@ -4,6 +4,7 @@
 module encoder_tb;
 
     localparam real HALF_PERIOD = 10.0;
+    localparam int  REPORTED = 30;
 
     logic [15:1] therm = '0;
     logic        CKE = 1'b0;
@@ -30,25 +31,7 @@ module encoder_tb;
         return 15'((1 << n) - 1);
     endfunction
 
-    // A flip next to the edge is no bubble but a neighbouring code, and a flip two steps from it reads as
-    // the code in between.
-    function automatic int bubble_code(input int n, input int k);
-        if (k == n || k == n - 1) return n - 1;
-        if (k == n + 1 || k == n + 2) return n + 1;
-        return n;
-    endfunction
-
-    task automatic check(input string what, input int expected_code, input bit expected_ready);
-        checks++;
-        if ((^{code, READY}) === 1'bx) begin
-            unknown_outputs++;
-            $display("%t %s: unknown output D=%b READY=%b", $time, what, code, READY);
-        end else if (code != expected_code || READY != expected_ready) begin
-            failures++;
-            $display("%t %s: D=%0d READY=%b, expected D=%0d READY=%b", $time, what, code, READY,
-                     expected_code, expected_ready);
-        end
-    endtask
+    `include "output_checks.svh"
 
     // One clock cycle. It enters and leaves 4 ns after a rising CKE edge. The thermometer changes 5 ns after
     // the edge, as the SR latches do after the strobe, and the next edge registers it.

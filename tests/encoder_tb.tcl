@@ -29,7 +29,7 @@ set runs [list \
 set status 0
 foreach {name sources} $runs {
     set image [file join $work $name.vvp]
-    if {[catch {exec iverilog -g2012 -o $image $bench {*}$sources 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -o $image $bench {*}$sources 2>@1} output]} {
         fail "iverilog failed on the $name run\n$output"
     }
     if {[catch {exec vvp -n $image 2>@1} output]} {
