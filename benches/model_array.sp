@@ -10,9 +10,11 @@ vrefl refl_src 0 {vrefl}
 rrefl refl_src refl 10
 xladder refh refl t1 t2 t3 t4 t5 t6 t7 t8 0 tyrwin_ladder
 
-* VBN fixture, 60 uA into one tail-size diode
-ibias vdd vbn 60u
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=4 ad=2.61 as=3.48 pd=19.16 ps=25.54 nrd=0.008 nrs=0.008
+* bias from the generator, PD low through 50 Ohm
+vpd pd_src 0 0
+rpd pd_src pd 50
+xbias pd vbn vdd 0 tyrwin_bias
+cwvbn vbn 0 40f
 
 vvh vh 0 0.9
 

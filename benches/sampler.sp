@@ -33,8 +33,10 @@ rrefh refh_src refh 10
 vrefl refl_src 0 {vrefl}
 rrefl refl_src refl 10
 xladder refh refl t1 t2 t3 t4 t5 t6 t7 t8 0 tyrwin_ladder
-ibias vdd vbn 60u
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=4 ad=2.61 as=3.48 pd=19.16 ps=25.54 nrd=0.008 nrs=0.008
+* bias from the generator, PD low through 50 Ohm
+vpd pd_src 0 0
+rpd pd_src pd 50
+xbias pd vbn vdd 0 tyrwin_bias
 cwvbn vbn 0 40f
 xarray vh t1 t2 t3 t4 t5 t6 t7 t8 vbn pdb
 + op_01 op_02 op_03 op_04 op_05 op_06 op_07 op_08 op_09 op_10 op_11 op_12 op_13 op_14 op_15
