@@ -50,6 +50,8 @@ foreach k $codes {
     set crossing($k) [expr {$cross($k) + $latch / 1000.0 / $gain($k)}]
     set ideal [expr {$env(SIGNOFF_VREFL) + [scan $k %d] * $lsb}]
     puts "latch$k = $latch"
+    puts "gain$k = $gain($k)"
+    puts [format "share%s = %.4f" $k [expr {$latch / $gain($k)}]]
     puts [format "chain%s = %.4f" $k [expr {($crossing($k) - $ideal) * 1000.0}]]
 }
 

@@ -20,42 +20,42 @@ xpair7 VH T7 O13P O13N VBN PDB VDD VSS tyrwin_preamp
 xpair8 VH T8 O15P O15N VBN PDB VDD VSS tyrwin_preamp
 
 * averaging network
-* Each 16 kOhm averaging resistor (about the load) is split in two, and its midpoint
+* Each 29 kOhm averaging resistor (about the load) is split in two, and its midpoint
 * gives the even crossing between two pairs.
-xravg1 O01P O02P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg2 O02P O03P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg3 O01N O02N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg4 O02N O03N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg5 O03P O04P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg6 O04P O05P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg7 O03N O04N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg8 O04N O05N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg9 O05P O06P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg10 O06P O07P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg11 O05N O06N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg12 O06N O07N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg13 O07P O08P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg14 O08P O09P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg15 O07N O08N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg16 O08N O09N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg17 O09P O10P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg18 O10P O11P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg19 O09N O10N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg20 O10N O11N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg21 O11P O12P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg22 O12P O13P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg23 O11N O12N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg24 O12N O13N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg25 O13P O14P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg26 O14P O15P VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg27 O13N O14N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
-xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=15.9 mult=1 m=1
+xravg1 O01P O02P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg2 O02P O03P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg3 O01N O02N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg4 O02N O03N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg5 O03P O04P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg6 O04P O05P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg7 O03N O04N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg8 O04N O05N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg9 O05P O06P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg10 O06P O07P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg11 O05N O06N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg12 O06N O07N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg13 O07P O08P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg14 O08P O09P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg15 O07N O08N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg16 O08N O09N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg17 O09P O10P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg18 O10P O11P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg19 O09N O10N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg20 O10N O11N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg21 O11P O12P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg22 O12P O13P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg23 O11N O12N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg24 O12N O13N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg25 O13P O14P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg26 O14P O15P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg27 O13N O14N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
 
 * end termination
-* About 54 kOhm from each end node to the opposite output of the far end. We set the
+* About 80 kOhm from each end node to the opposite output of the far end. We set the
 * value on the array sweep at tt, ss and ff, together with the ladder's end sections,
 * because a resistor to the common mode cannot move an end crossing.
-xrterm1 O01P O15N VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
-xrterm2 O01N O15P VSS sky130_fd_pr__res_high_po_0p69 L=114 mult=1 m=1
+xrterm1 O01P O15N VSS sky130_fd_pr__res_high_po_0p69 L=158 mult=1 m=1
+xrterm2 O01N O15P VSS sky130_fd_pr__res_high_po_0p69 L=158 mult=1 m=1
 
 .ends tyrwin_array

@@ -8,9 +8,9 @@ C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=PD}
 C {devices/opin.sym} -200 -360 0 0 {name=p2 lab=VBN}
 C {devices/iopin.sym} -200 -320 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -200 -280 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
-W=2
-L=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
+W=5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -19,17 +19,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {unit diode of the beta multiplier, 5 uA, L = 1 for output resistance} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2
-W=8
-L=1
+T {replica of an input device at its current density, 4.5 uA in 5 um, so gm x R_L tracks} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2
+W=20
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,23 +38,23 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {four units of MN1, K = 4 sets the loop gain near 0.5} 440 -20 0 0 0.2 0.2 {}
+T {four units of MN1, K = 4} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=RB
-L=32
+L=28
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {sets the core current, 5 uA at tt} 840 -20 0 0 0.2 0.2 {}
+T {gm of MN1 is about 1.3 / RB, and the tails copy 12 times the core current} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
 W=4
 L=1
@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} 3180 0 0 0 {name=l32 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l33 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {weak pull-up of the start-up sense node, under 1 uA, off in power-down} 3240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MNX
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 0 0 0 {name=MNX
+W=5
 L=0.5
 nf=1
 mult=1
@@ -170,14 +170,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l35 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 3580 0 0 0 {name=l36 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {senses the running core and overrides MPW} 3640 -20 0 0 0.2 0.2 {}
+T {lvt like MN1, whose gate sits near 0.5 V, and wide enough to override MPW at ss, -40 C} 3640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MNXPD
 W=0.42
 L=0.15

@@ -311,3 +311,28 @@ proc steps_table_text {} {
 }
 
 write_file steps_table.txt [steps_table_text]
+
+# Offset bench logs of three samples for the chain table: chain08 +2, -2 and 0 mV, chain15 +4 mV in the
+# third, os03 1, 2, 3 mV, share04 -1, 0, +1 mV, gain01 10, 11, 12; everything else 0 (gains 10)
+proc chain_text {chain08 chain15 os03 share04 gain01 dnl {garble {}}} {
+    set text ""
+    foreach k {01 02 03 04 05 06 07 08 09 10 11 12 13 14 15} {
+        set os [expr {$k eq "03" ? $os03 : 0.0}]
+        set share [expr {$k eq "04" ? $share04 : 0.0}]
+        set gain [expr {$k eq "01" ? $gain01 : 10.0}]
+        set chain [expr {$k eq "08" ? $chain08 : ($k eq "15" ? $chain15 : 0.0)}]
+        append text "x$k = 0.8\nos$k = $os\nlatch$k = 0.0\ngain$k = $gain\nshare$k = $share\nchain$k = $chain\n"
+    }
+    if {$dnl ne ""} {
+        append text "chain_dnl_lsb = $dnl\n"
+    }
+    if {$garble ne ""} {
+        set text [string map $garble $text]
+    }
+    return $text
+}
+write_file chain_sample_1.txt [chain_text 2.0 0.0 1.0 -1.0 10.0 0.125]
+write_file chain_sample_2.txt [chain_text -2.0 0.0 2.0 0.0 11.0 0.125]
+write_file chain_sample_3.txt [chain_text 0.0 4.0 3.0 1.0 12.0 0.25]
+write_file chain_garbled.txt [chain_text 0.0 0.0 0.0 0.0 10.0 0.0 {"chain05 = 0.0" "chain05 = O.0"}]
+write_file chain_no_dnl.txt [chain_text 0.0 0.0 0.0 0.0 10.0 ""]

@@ -11,6 +11,17 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   -0.5 to -1.2 mV with exact taps, because the array compresses the crossing spacing by about 1.3 % and the
   10 Ohm reference drive shrinks the window by about 0.6 mV at each end. Each ladder end section is now 0.45 of
   a unit less 10 Ohm instead of a half unit.
+- **End crossing 1 at -2.55 mV at ff on the real bias.** The array bench's ideal 60 uA hid it. The real bias
+  gives 82 uA at ff, which moves the balance between the averaging network and the crossed termination. It is
+  mended by the new bias below, whose gm follows the input devices.
+- **Track time constant doubled by the larger load drop.** With 29 kOhm loads a fully steered pair drops 1.6 V.
+  Its VH-side device then sits deep in triode (drain near 0.23 V, gate near 1.0 V), and its channel loads VH.
+  At the window top, seven pairs do this, and tau read 1.02 ns at tt against 0.52 ns before. Two
+  diode-connected nfets across each pair's outputs now clamp the differential swing, so the device that takes
+  the whole tail stays saturated. tau reads 0.80 ns at ss on the schematic.
+- **End crossings pulled inward by the clamp.** The clamp also limits the far end's full-scale signal that the
+  crossed termination brings in, so with the 214 um termination crossings 1 and 15 moved 3 to 3.7 mV toward the
+  centre. The termination is now 158 um.
 
 ## Array layout
 
@@ -99,6 +110,11 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   32 um to bring the core branches near 5 uA.
 - **Start-up settle time read negative.** In ngspice's control language `>` redirects output, so the bench's
   comparison wrote a file and the loop never ran. The bench uses `gt`.
+
+- **Start-up left on with a replica core.** With MN1 an nfet_01v8_lvt at the input devices' current density,
+  N1 sits near 0.55 V, and the regular-threshold sense device MNX (1/0.5) could not pull the start-up node
+  against its weak pull-up. The start-up pull-down kept 2.9 uA flowing into the mirror, and each tail ran at
+  94 uA (375 uA when MNX was lvt but 1 um wide). MNX is now an lvt device of 5/0.5.
 
 ## Encoder
 
