@@ -14,11 +14,7 @@ set load_l 32
 set average_l 15.9
 set termination_l 114
 
-# floor plan (um)
-set pitch 16.0
 set units 10
-set x_first 10.0
-set ring_margin 9.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -53,6 +49,11 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
+proc mcon {x y} {
+    setbox [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    sky130::mcon_draw
+}
+
 # m1 up to m3 at one point
 proc stack {x y} {
     via1 $x $y
@@ -72,14 +73,25 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     rect $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
-proc pin {name layer x y} {
-    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+# A pin covers the whole width of its wire over its last 0.8 um.
+proc pin {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
 
-# Place a kit device with its origin (the device centre) at x y and
-# return its bounding box in um.
+proc edge_pin {name layer edge x y width} {
+    global edge_left edge_right edge_bottom edge_top
+    set half [expr {$width / 2.0}]
+    switch $edge {
+        left {pin $name $layer $edge_left [expr {$y - $half}] [expr {$edge_left + 0.8}] [expr {$y + $half}]}
+        right {pin $name $layer [expr {$edge_right - 0.8}] [expr {$y - $half}] $edge_right [expr {$y + $half}]}
+        bottom {pin $name $layer [expr {$x - $half}] $edge_bottom [expr {$x + $half}] [expr {$edge_bottom + 0.8}]}
+        top {pin $name $layer [expr {$x - $half}] [expr {$edge_top - 0.8}] [expr {$x + $half}] $edge_top}
+    }
+}
+
+# Place a kit device with its origin (the device centre) at x y.
 proc place {device name x y parameters} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$parameters
@@ -111,11 +123,20 @@ proc resistor {name x y l nx} {
     place sky130_fd_pr__res_high_po_0p69 $name $x $y $parameters
 }
 
+# The generator widens a short gate to 0.185 um between contacts.
+proc finger_step {l nf} {
+    if {$nf > 1 && $l < 0.185} {set l 0.185}
+    return [expr {$l + 0.29}]
+}
+
+proc diffusion_width {l nf} {
+    return [expr {$nf * [finger_step $l $nf] + 0.29}]
+}
+
 # Source and drain strips of a multi-finger device: index 0 is the left
 # strip, and even strips are the generator's drains.
 proc strips {x l nf} {
-    if {$nf > 1 && $l < 0.185} {set l 0.185}
-    set step [expr {$l + 0.29}]
+    set step [finger_step $l $nf]
     set result {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend result [expr {$x + ($i - $nf / 2.0) * $step}]
@@ -145,17 +166,78 @@ set pair_finger [expr {double($pair_w) / $pair_nf}]
 set pair_split [expr {$pair_nf / 2}]
 set switch_finger [expr {double($switch_w) / $switch_nf}]
 set tail_finger [expr {double($tail_w) / $tail_nf}]
-set pair_step 3.6
 set switch_step 3.0
 set resistor_pitch 1.17
 set inner [expr {$resistor_pitch / 2.0}]
 set outer [expr {1.5 * $resistor_pitch}]
 set head 2.16
 
+# Output lines run P then N with a VSS shield between them and one on
+# each outer side. A pair's long lines sit 1.5 strip pitches from the unit
+# centre and the short lines of an averaging group one pitch from its own.
+set line_offset [expr {1.5 * $resistor_pitch}]
+set shield_offset 3.2
+set group_offset $resistor_pitch
+
+# input row D A B B A D, every diffusion the same gap from the next
+set device_gap 0.94
+set pair_width [diffusion_width $pair_l $pair_split]
+set dummy_width [diffusion_width $pair_l 1]
+set pair_step [expr {$pair_width + $device_gap}]
+set dummy_offset [expr {1.5 * $pair_step + ($pair_width + $dummy_width) / 2.0 + $device_gap}]
+set gate_offset [expr {2.0 * $pair_step}]
+set tail_width [diffusion_width $tail_l $tail_nf]
+set strap_offset [expr {max(3.0, $tail_width / 2.0 + 1.3, ($switch_nf - 1) * $switch_step / 2.0 + 1.5)}]
+
+# The unit pitch is set by the input row, whose outer dummies sit 0.6 um
+# from the tap columns between the units.
+set pitch [expr {2.0 * ($dummy_offset + $dummy_width / 2.0 + 0.6)}]
+set pitch [expr {max($pitch, 2.0 * ($shield_offset + 2.0 * $group_offset) + 2.0, 2.0 * $gate_offset + 1.6)}]
+set pitch [expr {ceil($pitch * 10.0 - 1e-6) / 10.0}]
+
+# horizontal plan: well ring, substrate ring, units, and the same on the right
+set edge_left 0.0
+set well_left [expr {$edge_left + 1.2}]
+set ring_left [expr {$well_left + 2.0}]
+set x_first [expr {$ring_left + $pitch / 2.0}]
+set ring_right [expr {$x_first + ($units - 1) * $pitch + $pitch / 2.0}]
+set well_right [expr {$ring_right + 2.0}]
+set edge_right [expr {$well_right + 1.2}]
+
+proc unit_x {u} {
+    global x_first pitch
+    return [expr {$x_first + $u * $pitch}]
+}
+
+# Termination strips: each resistor has k strips on either side, between
+# the end unit and the dummy unit. k is the fewest that keeps a strip no
+# longer than an averaging strip, but no more than fit beside the end unit,
+# whose load strips and outer shield bound the end dummy and the riser.
+set first [unit_x 1]
+set last [unit_x [expr {$units - 2}]]
+set term_p_left [expr {$first - $pitch / 2.0 - $inner}]
+set term_p_right [expr {$last + $pitch / 2.0 - $outer}]
+proc strips_within {room} {
+    global resistor_pitch
+    return [expr {int(floor($room / $resistor_pitch + 1e-9))}]
+}
+set dummy_room [expr {$first - 2.5 - $term_p_left}]
+set riser_room [expr {$first - $shield_offset - 0.7 - $term_p_left}]
+set outer_room [expr {$term_p_left - [unit_x 0] - 2.5}]
+set strips_fit [expr {min([strips_within $dummy_room] - 2, [strips_within $riser_room] - 1, [strips_within $outer_room])}]
+if {$strips_fit < 1} {
+    error "no room for the termination strips at a pitch of $pitch um"
+}
+set strips_wanted [expr {int(ceil($termination_l / (2.0 * $average_l) - 1e-9))}]
+set strips_side [expr {min($strips_wanted, $strips_fit)}]
+set strip_l [grid [expr {$termination_l / (2.0 * $strips_side)}]]
+
 # vertical plan, from the bottom
-set ring_bottom 1.0
-set vss_y 4.1
-set tail_y [expr {3.3 + $tail_finger / 2.0}]
+set edge_bottom 0.0
+set well_bottom [expr {$edge_bottom + 1.2}]
+set ring_bottom [expr {$well_bottom + 2.0}]
+set vss_y [expr {$ring_bottom + 3.1}]
+set tail_y [expr {$ring_bottom + 2.3 + $tail_finger / 2.0}]
 set tail_top [expr {$tail_y + $tail_finger / 2.0}]
 set tailnet_y [expr {$tail_top - 0.6}]
 lassign [barspan $tail_top] tailbar_bottom tailbar_top
@@ -174,6 +256,7 @@ set paircs_y [expr {$pair_y - $pair_finger / 2.0 + 0.7}]
 set outn_y [expr {$pair_top - 1.7}]
 set outp_y [expr {$pair_top - 0.7}]
 lassign [barspan $pair_top] pairbar_bottom pairbar_top
+set tap_y [expr {$pair_top + 0.375}]
 set vh_y [expr {$pairbar_top + 1.1}]
 set load_bottom [expr {$vh_y + 1.6}]
 set load_y [expr {$load_bottom + $load_l / 2.0 - 0.08 + $head}]
@@ -185,25 +268,27 @@ set average_bottom [expr {$trackn_y + 1.3}]
 set average_y [expr {$average_bottom + $average_l / 2.0 - 0.08 + $head}]
 set average_top [expr {$average_y + $average_l / 2.0 - 0.08 + $head}]
 set join_y [expr {$average_top - 1.4}]
-set term1_y [expr {$average_top + 2.5}]
-set term2_y [expr {$term1_y + 2.5}]
-set ring_top [expr {$term2_y + 2.5}]
-set edge_top [expr {$ring_top + 1.5}]
-set edge_bottom [expr {$ring_bottom - 1.5}]
-set ring_left 1.0
-set ring_right [expr {$x_first + ($units - 1) * $pitch + $ring_margin}]
-set edge_left [expr {$ring_left - 1.5}]
+set termination_y [expr {$average_bottom + $strip_l / 2.0 - 0.08 + $head}]
+set termination_top [expr {$termination_y + $strip_l / 2.0 - 0.08 + $head}]
+set row_top [expr {max($average_top, $termination_top)}]
+set link_inner_y [expr {$row_top + 1.0}]
+set link_outer_y [expr {$link_inner_y + 1.0}]
+set ring_top [expr {$link_outer_y + 1.5}]
+set well_top [expr {$ring_top + 2.0}]
+set edge_top [expr {$well_top + 1.2}]
 
-proc unit_x {u} {
-    global x_first pitch
-    return [expr {$x_first + $u * $pitch}]
+# VSS shield line, tied to the substrate ring at the top
+proc shield {x y} {
+    global ring_top
+    vwire metal3 $x $y [expr {$ring_top + 0.5}]
+    stack $x $ring_top
 }
 
 # units
 for {set u 0} {$u < $units} {incr u} {
     set x [unit_x $u]
     set dummy [expr {$u == 0 || $u == $units - 1}]
-    set gate_x [expr {$x + 7.2}]
+    set gate_x [expr {$x + $gate_offset}]
 
     # tail, source strips on VSS
     mos sky130_fd_pr__nfet_01v8 u${u}_tail $x $tail_y $tail_finger $tail_l $tail_nf
@@ -215,8 +300,8 @@ for {set u 0} {$u < $units} {incr u} {
             via1 [lindex $s $i] $tailnet_y
         }
     }
-    hwire metal2 [lindex $s 0] [expr {$x + 3.0}] $tailnet_y
-    via2 [expr {$x + 3.0}] $tailnet_y
+    hwire metal2 [lindex $s 0] [expr {$x + $strap_offset}] $tailnet_y
+    via2 [expr {$x + $strap_offset}] $tailnet_y
     gatebar [lindex $s 0] [lindex $s end] $tail_top
 
     # power-down switch, one single-finger device a finger
@@ -238,11 +323,11 @@ for {set u 0} {$u < $units} {incr u} {
         set y [expr {$switch_y - $switch_finger / 2.0 - 0.275}]
         rect metal1 [expr {$xs - 0.25}] [expr {$y - 0.115}] [expr {$xs + 0.25}] [expr {$y + 0.115}]
     }
-    hwire metal2 [expr {$right - 0.22}] [expr {$x - 3.0}] $switchcs_y
-    via2 [expr {$x - 3.0}] $switchcs_y
-    hwire metal2 [expr {$left + 0.22}] [expr {$x + 3.0}] $switchtail_y
-    via2 [expr {$x + 3.0}] $switchtail_y
-    vwire metal3 [expr {$x + 3.0}] $tailnet_y $switchtail_y
+    hwire metal2 [expr {$right - 0.22}] [expr {$x - $strap_offset}] $switchcs_y
+    via2 [expr {$x - $strap_offset}] $switchcs_y
+    hwire metal2 [expr {$left + 0.22}] [expr {$x + $strap_offset}] $switchtail_y
+    via2 [expr {$x + $strap_offset}] $switchtail_y
+    vwire metal3 [expr {$x + $strap_offset}] $tailnet_y $switchtail_y
     gatebar [expr {$left - 0.2}] [expr {$right + 0.2}] $switch_top
 
     # input pair, common centroid A B B A
@@ -250,14 +335,14 @@ for {set u 0} {$u < $units} {incr u} {
         b2 [expr {$x + 0.5 * $pair_step}] a2 [expr {$x + 1.5 * $pair_step}]]
     set outn_x {}
     set outp_x {}
-    foreach {side xp} $devices {
-        mos sky130_fd_pr__nfet_01v8_lvt u${u}_$side $xp $pair_y $pair_finger $pair_l $pair_split
+    foreach {name xp} $devices {
+        mos sky130_fd_pr__nfet_01v8_lvt u${u}_$name $xp $pair_y $pair_finger $pair_l $pair_split
         set s [strips $xp $pair_l $pair_split]
         for {set i 0} {$i <= $pair_split} {incr i} {
             set xs [lindex $s $i]
             if {$i % 2} {
                 via1 $xs $paircs_y
-            } elseif {[string index $side 0] eq "a"} {
+            } elseif {[string index $name 0] eq "a"} {
                 via1 $xs $outn_y
                 lappend outn_x $xs
             } else {
@@ -268,24 +353,41 @@ for {set u 0} {$u < $units} {incr u} {
     }
     set pair_left [expr {$x - 1.5 * $pair_step}]
     set pair_right [expr {$x + 1.5 * $pair_step}]
-    set pair_span [expr {$pair_split * ($pair_l + 0.29) / 2.0}]
+    set pair_span [expr {$pair_split * [finger_step $pair_l $pair_split] / 2.0}]
     hwire metal2 [expr {$pair_left - $pair_span}] [expr {$pair_right + $pair_span}] $paircs_y
-    vwire metal3 [expr {$x - 3.0}] $switchcs_y $paircs_y
-    via2 [expr {$x - 3.0}] $paircs_y
-    hwire metal2 [lindex $outn_x 0] [lindex $outn_x end] $outn_y
-    hwire metal2 [lindex $outp_x 0] [expr {max([lindex $outp_x end], $x + $inner)}] $outp_y
+    vwire metal3 [expr {$x - $strap_offset}] $switchcs_y $paircs_y
+    via2 [expr {$x - $strap_offset}] $paircs_y
+
+    # Both collectors span the same four devices, so P and N see the same wiring.
+    set collector_left [expr {min([lindex $outn_x 0], [lindex $outp_x 0])}]
+    set collector_right [expr {max([lindex $outn_x end], [lindex $outp_x end])}]
+    hwire metal2 $collector_left $collector_right $outn_y
+    hwire metal2 $collector_left $collector_right $outp_y
+
+    # end dummies, every terminal on VSS through the next tap column
+    # The outermost dummies reach the substrate ring, which has its own contacts.
+    set dummy_half [expr {[finger_step $pair_l 1] / 2.0 + 0.115}]
+    foreach direction {-1 1} name {d1 d2} {
+        set xd [expr {$x + $direction * $dummy_offset}]
+        mos sky130_fd_pr__nfet_01v8_lvt u${u}_$name $xd $pair_y $pair_finger $pair_l 1
+        rect metal1 [expr {$xd - $dummy_half}] [expr {$pair_top - 0.3}] [expr {$xd + $dummy_half}] $pairbar_top
+        set tap_x [expr {$x + $direction * $pitch / 2.0}]
+        hwire metal1 $xd $tap_x $tap_y 0.43
+        if {($u > 0 || $direction > 0) && ($u < $units - 1 || $direction < 0)} {
+            mcon $tap_x $tap_y
+        }
+    }
 
     # gates: buses for the pairs, VSS for the dummy units
     set bar_half [expr {$pair_span - 0.2}]
     if {$dummy} {
         gatebar [expr {$pair_left - $bar_half}] [expr {$pair_right + $bar_half}] $pair_top
-        foreach y [list [expr {$tail_top + 0.375}] [expr {$switch_top + 0.375}] \
-            [expr {$pair_top + 0.375}]] {
+        foreach y [list [expr {$tail_top + 0.375}] [expr {$switch_top + 0.375}] $tap_y] {
             via1 $x $y
             hwire metal2 $x $gate_x $y 0.36
             via2 $gate_x $y
         }
-        vwire metal3 $gate_x $vss_y [expr {$pair_top + 0.375}]
+        vwire metal3 $gate_x $vss_y $tap_y
         via2 $gate_x $vss_y
     } else {
         gatebar [expr {$pair_left - $bar_half}] [expr {$pair_left + $bar_half}] $pair_top
@@ -299,107 +401,129 @@ for {set u 0} {$u < $units} {incr u} {
         via1 $x $vbn_y
         vwire metal1 $x $switchbar_top $pdb_y
         via1 $x $pdb_y
-        set tap_y [expr {$pair_top + 0.375}]
         via1 $x $tap_y
         hwire metal2 $x $gate_x $tap_y 0.36
         via2 $gate_x $tap_y
-        vwire metal3 $gate_x $edge_bottom $tap_y
-        pin T$u metal3 $gate_x [expr {$edge_bottom + 0.2}]
+        vwire metal3 $gate_x [expr {$edge_bottom + 0.2}] $tap_y
+        edge_pin T$u metal3 bottom $gate_x 0 0.4
     }
 
-    # loads, a dummy strip on each side tied to VDD
+    # loads, P strip left of N, a dummy strip on each side tied to VDD
     resistor u${u}_load $x $load_y $load_l 4
     foreach xr [list [expr {$x - $outer}] [expr {$x + $outer}]] {
         vwire metal1 $xr [expr {$load_bottom + 1.0}] [expr {$load_top - 1.0}] 0.3
         via1 $xr $vdd_y
     }
-    set xn [expr {$x - $inner}]
-    set xp [expr {$x + $inner}]
-    via1 $xn $vdd_y
-    via1 $xp $vdd_y
-    stack $xn [expr {$load_bottom + 0.6}]
-    stack $xp [expr {$load_bottom + 0.6}]
-    via2 $xn $outn_y
+    set xp [expr {$x - $line_offset}]
+    set xn [expr {$x + $line_offset}]
+    set y [expr {$load_bottom + 0.6}]
+    foreach strip [list [expr {$x - $inner}] [expr {$x + $inner}]] line [list $xp $xn] {
+        via1 $strip $vdd_y
+        via1 $strip $y
+        hwire metal2 $strip $line $y
+        via2 $line $y
+    }
     via2 $xp $outp_y
+    via2 $xn $outn_y
+
+    # The P line starts at the N collector too, so each line crosses the
+    # other's collector once.
     if {$dummy} {
-        vwire metal3 $xn $outn_y [expr {$load_bottom + 1.1}]
-        vwire metal3 $xp $outp_y [expr {$load_bottom + 1.1}]
+        vwire metal3 $xp $outn_y $y
+        vwire metal3 $xn $outn_y $y
     } else {
-        vwire metal3 $xn $outn_y $edge_top
-        vwire metal3 $xp $outp_y $edge_top
+        vwire metal3 $xp $outn_y [expr {$edge_top - 0.2}]
+        vwire metal3 $xn $outn_y [expr {$edge_top - 0.2}]
         via2 $xp $trackp_y
         via2 $xn $trackn_y
-        pin [format O%02dN [expr {2 * $u - 1}]] metal3 $xn [expr {$edge_top - 0.2}]
-        pin [format O%02dP [expr {2 * $u - 1}]] metal3 $xp [expr {$edge_top - 0.2}]
+        edge_pin [format O%02dP [expr {2 * $u - 1}]] metal3 top $xp 0 0.4
+        edge_pin [format O%02dN [expr {2 * $u - 1}]] metal3 top $xn 0 0.4
+        foreach xs [list [expr {$x - $shield_offset}] $x [expr {$x + $shield_offset}]] {
+            shield $xs $pair_top
+        }
     }
 }
 
-# averaging groups between the units, Pa Pb Na Nb from the left; the
-# outer two groups are dummies tied to VDD
-for {set g 0} {$g < $units - 1} {incr g} {
+# averaging groups between the units, Pa Pb Na Nb from the left
+for {set g 1} {$g < $units - 2} {incr g} {
     set x [expr {[unit_x $g] + $pitch / 2.0}]
     resistor avg$g $x $average_y $average_l 4
     set columns [list [expr {$x - $outer}] [expr {$x - $inner}] [expr {$x + $inner}] [expr {$x + $outer}]]
-    if {$g == 0 || $g == $units - 2} {
-        foreach xr $columns {
-            vwire metal1 $xr $vdd_y [expr {$average_top - 1.0}] 0.3
-            via1 $xr $vdd_y
-        }
-        continue
-    }
     foreach xr $columns track [list $trackp_y $trackp_y $trackn_y $trackn_y] {
         vwire metal1 $xr $track [expr {$average_bottom + 1.0}]
         via1 $xr $track
     }
     rect metal1 [expr {$x - $outer - 0.295}] [expr {$join_y - 0.3}] [expr {$x - $inner + 0.295}] [expr {$join_y + 0.3}]
     rect metal1 [expr {$x + $inner - 0.295}] [expr {$join_y - 0.3}] [expr {$x + $outer + 0.295}] [expr {$join_y + 0.3}]
-    foreach xm [list [expr {$x - $resistor_pitch}] [expr {$x + $resistor_pitch}]] side {P N} {
+    foreach xm [list [expr {$x - $group_offset}] [expr {$x + $group_offset}]] name {P N} {
         stack $xm [expr {$join_y - 0.1}]
-        vwire metal3 $xm [expr {$join_y + 0.4}] $edge_top
-        pin [format O%02d%s [expr {2 * $g}] $side] metal3 $xm [expr {$edge_top - 0.2}]
+        vwire metal3 $xm [expr {$join_y + 0.4}] [expr {$edge_top - 0.2}]
+        edge_pin [format O%02d%s [expr {2 * $g}] $name] metal3 top $xm 0 0.4
+    }
+    foreach xs [list [expr {$x - 2 * $group_offset}] $x [expr {$x + 2 * $group_offset}]] {
+        shield $xs [expr {$join_y - 0.3}]
     }
 }
 
-# averaging tracks, one segment for each pair's outputs
+# averaging tracks, one pair for each unit's outputs
 for {set u 1} {$u < $units - 1} {incr u} {
     set x [unit_x $u]
-    set p_left [expr {$u == 1 ? $x + $inner : $x - $pitch / 2.0 - $inner}]
-    set p_right [expr {$u == $units - 2 ? $x + $inner : $x + $pitch / 2.0 - $outer}]
-    set n_left [expr {$u == 1 ? $x - $inner : $x - $pitch / 2.0 + $outer}]
-    set n_right [expr {$u == $units - 2 ? $x - $inner : $x + $pitch / 2.0 + $inner}]
-    hwire metal2 $p_left $p_right $trackp_y
-    hwire metal2 $n_left $n_right $trackn_y
+    hwire metal2 [expr {$x - $pitch / 2.0 - $inner}] [expr {$x + $pitch / 2.0 - $outer}] $trackp_y
+    hwire metal2 [expr {$x - $pitch / 2.0 + $outer}] [expr {$x + $pitch / 2.0 + $inner}] $trackn_y
+}
+
+# One series chain of termination strips from the strip at x, stepping
+# away in direction, joined top and bottom in turn. Its free end rises
+# on m3 to the link row.
+proc chain {x direction row} {
+    global strips_side resistor_pitch average_bottom termination_top link_ends
+    set bottom $average_bottom
+    set top $termination_top
+    for {set j 0} {$j < $strips_side - 1} {incr j} {
+        set x1 [expr {$x + $direction * $j * $resistor_pitch}]
+        set x2 [expr {$x1 + $direction * $resistor_pitch}]
+        set y [expr {$j % 2 ? $bottom + 1.4 : $top - 1.4}]
+        if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+        rect metal1 [expr {$x1 - 0.295}] [expr {$y - 0.3}] [expr {$x2 + 0.295}] [expr {$y + 0.3}]
+    }
+    set end [expr {$x + $direction * ($strips_side - 1) * $resistor_pitch}]
+    set y [expr {($strips_side - 1) % 2 ? $bottom + 0.6 : $top - 1.2}]
+    stack $end $y
+    set link_y [set ::link_${row}_y]
+    vwire metal3 $end [expr {$y + 0.5}] $link_y
+    via2 $end $link_y
+    lappend link_ends($row) $end
+}
+
+# One side of the termination: the strip at p_x meets its unit's P track
+# and the strip at n_x its N track, with a dummy between them and one at
+# each end, all tied to VDD.
+proc termination_side {name p_x p_row n_row} {
+    global strips_side resistor_pitch strip_l termination_y termination_top average_bottom
+    global trackp_y trackn_y vdd_y
+    set n_x [expr {$p_x + 2 * $resistor_pitch}]
+    resistor $name [expr {$p_x + $resistor_pitch}] $termination_y $strip_l [expr {2 * $strips_side + 3}]
+    foreach xr [list $p_x $n_x] track [list $trackp_y $trackn_y] {
+        vwire metal1 $xr $track [expr {$average_bottom + 1.0}]
+        via1 $xr $track
+    }
+    chain $p_x -1 $p_row
+    chain $n_x 1 $n_row
+    foreach xr [list [expr {$p_x - $strips_side * $resistor_pitch}] [expr {$p_x + $resistor_pitch}] \
+        [expr {$n_x + $strips_side * $resistor_pitch}]] {
+        vwire metal1 $xr $vdd_y [expr {$termination_top - 1.0}] 0.3
+        via1 $xr $vdd_y
+    }
 }
 
 # crossed end termination, O01P to O15N and O01N to O15P
-set first [unit_x 1]
-set last [unit_x [expr {$units - 2}]]
-set term_x [expr {($first + $last) / 2.0}]
-foreach name {term1 term2} y [list $term1_y $term2_y] \
-    left [list [expr {$first + $inner}] [expr {$first - $inner}]] \
-    right [list [expr {$last - $inner}] [expr {$last + $inner}]] {
-    resistor $name $term_x $y $termination_l 1
-    select cell $name
-    rotate 90
-    select clear
-    select cell $name
-    set bbox [box values]
-    select clear
-    set x1 [expr {[lindex $bbox 0] / 200.0}]
-    set x2 [expr {[lindex $bbox 2] / 200.0}]
-    set shift [expr {$term_x - ($x1 + $x2) / 2.0}]
-    set yshift [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 400.0}]
-    select cell $name
-    move e [grid $shift]um
-    move n [grid $yshift]um
-    select clear
-    set pad_left [expr {$x1 + $shift + 1.08}]
-    set pad_right [expr {$x2 + $shift - 1.08}]
-    foreach pad [list $pad_left $pad_right] to [list $left $right] {
-        via1 $pad $y
-        hwire metal2 $pad $to $y
-        via2 $to $y
-    }
+# The outer link joins the two far chain ends and the inner link the two
+# near ones, which crosses the termination without a crossing wire.
+termination_side term_left $term_p_left outer inner
+termination_side term_right $term_p_right inner outer
+foreach row {outer inner} {
+    set ends [lsort -real $link_ends($row)]
+    hwire metal2 [lindex $ends 0] [lindex $ends end] [set link_${row}_y]
 }
 
 # Substrate tap columns between the units keep every n-diffusion within
@@ -408,42 +532,66 @@ for {set u 0} {$u < $units - 1} {incr u} {
     set x [expr {[unit_x $u] + $pitch / 2.0}]
     setbox [expr {$x - 0.085}] $ring_bottom [expr {$x + 0.085}] [expr {$pair_top + 1.0}]
     sky130::subconn_draw
-    setbox [expr {$x - 0.085}] [expr {$vss_y - 0.085}] [expr {$x + 0.085}] [expr {$vss_y + 0.085}]
-    sky130::mcon_draw
+    mcon $x $vss_y
     via1 $x $vss_y
 }
 
-# buses across the array
-hwire metal2 $edge_left [expr {$ring_right + 0.5}] $vss_y 1.0
-set bus_end [expr {[unit_x [expr {$units - 2}]] + 6.0}]
-hwire metal2 $edge_left $bus_end $vbn_y
-hwire metal2 $edge_left $bus_end $pdb_y
-hwire metal2 $edge_left $bus_end $vh_y
-hwire metal2 $edge_left [expr {$ring_right + 0.5}] $vdd_y 1.4
-pin VBN metal2 [expr {$edge_left + 0.2}] $vbn_y
-pin PDB metal2 [expr {$edge_left + 0.2}] $pdb_y
-pin VH metal2 [expr {$edge_left + 0.2}] $vh_y
-pin VDD metal2 [expr {$edge_left + 0.2}] $vdd_y
+# buses across the array: VSS at both edges, VH alone on the right
+set bus_left [expr {$first - 1.5 * $pair_step - 1.0}]
+set bus_right [expr {$last + 1.0}]
+rect metal2 $edge_left [expr {$vss_y - 0.5}] $edge_right [expr {$vss_y + 0.5}]
+rect metal2 $edge_left [expr {$vbn_y - 0.2}] $bus_right [expr {$vbn_y + 0.2}]
+rect metal2 $edge_left [expr {$pdb_y - 0.2}] $bus_right [expr {$pdb_y + 0.2}]
+rect metal2 $bus_left [expr {$vh_y - 0.2}] $edge_right [expr {$vh_y + 0.2}]
+rect metal2 $edge_left [expr {$vdd_y - 0.7}] [expr {$well_right + 0.5}] [expr {$vdd_y + 0.7}]
+edge_pin VBN metal2 left 0 $vbn_y 0.4
+edge_pin PDB metal2 left 0 $pdb_y 0.4
+edge_pin VH metal2 right 0 $vh_y 0.4
+edge_pin VDD metal2 left 0 $vdd_y 1.4
+edge_pin VSS metal2 left 0 $vss_y 1.0
+edge_pin VSS metal2 right 0 $vss_y 1.0
+
+# m1 over the contact line of each ring side
+proc ring_metal {x1 y1 x2 y2} {
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        if {$ya == $yb} {
+            setbox [expr {$xa + 0.4}] [expr {$ya - 0.085}] [expr {$xb - 0.4}] [expr {$ya + 0.085}]
+        } else {
+            setbox [expr {$xa - 0.085}] [expr {$ya + 0.4}] [expr {$xb + 0.085}] [expr {$yb - 0.4}]
+        }
+        sky130::mcon_draw
+        rect metal1 [expr {$xa - 0.2}] [expr {$ya - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+    }
+}
+
+# n-well ring on VDD around the substrate ring
+foreach {x1 y1 x2 y2} [list \
+    $well_left $well_bottom $well_right $well_bottom \
+    $well_left $well_top $well_right $well_top \
+    $well_left $well_bottom $well_left $well_top \
+    $well_right $well_bottom $well_right $well_top] {
+    rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+}
+setbox $well_left $well_bottom $well_right $well_top
+sky130::guard_ring_draw nsc nsd
+ring_metal $well_left $well_bottom $well_right $well_top
+via1 $well_left $vdd_y
+via1 $well_right $vdd_y
 
 # substrate ring on VSS
 setbox $ring_left $ring_bottom $ring_right $ring_top
 sky130::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-    $ring_left $ring_bottom $ring_right $ring_bottom \
-    $ring_left $ring_top $ring_right $ring_top \
-    $ring_left $ring_bottom $ring_left $ring_top \
-    $ring_right $ring_bottom $ring_right $ring_top] {
-    if {$y1 == $y2} {
-        setbox [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
-    } else {
-        setbox [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
-    }
-    sky130::mcon_draw
-    rect metal1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-}
+tech unlock *
+ring_metal $ring_left $ring_bottom $ring_right $ring_top
 via1 $ring_left $vss_y
 via1 $ring_right $vss_y
-pin VSS metal2 [expr {$edge_left + 0.2}] $vss_y
+
+# Fill is kept off m4 and m5 over the whole array (the kit's FILLOBSM4 and
+# FILLOBSM5). The m1 to m3 fill blocks are left out on purpose. Magic reads
+# them back from the GDS as obstructions that fill every gap between wires,
+# and its extraction then loses most of the sidewall and fringe capacitance.
+rect obsm4 $edge_left $edge_bottom $edge_right $edge_top
+rect obsm5 $edge_left $edge_bottom $edge_right $edge_top
 
 # write
 select top cell
