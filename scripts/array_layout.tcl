@@ -10,9 +10,11 @@ set switch_nf 2
 set tail_w 36
 set tail_l 0.5
 set tail_nf 4
-set load_l 32
-set average_l 15.9
-set termination_l 114
+set clamp_w 0.84
+set clamp_l 0.15
+set load_l 60
+set average_l 30
+set termination_l 158
 
 set units 10
 
@@ -104,14 +106,14 @@ proc place {device name x y parameters} {
     select clear
 }
 
-proc mos {device name x y w l nf} {
+proc mos {device name x y w l nf {bottom 1}} {
     set parameters [sky130::${device}_defaults]
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters nf $nf
     dict set parameters guard 0
     dict set parameters topc 1
-    dict set parameters botc 1
+    dict set parameters botc $bottom
     place $device $name $x $y $parameters
 }
 
@@ -178,6 +180,7 @@ set head 2.16
 set line_offset [expr {1.5 * $resistor_pitch}]
 set shield_offset 3.2
 set group_offset $resistor_pitch
+set clamp_offset 0.8
 
 # input row D A B B A D, every diffusion the same gap from the next
 set device_gap 0.94
@@ -230,7 +233,12 @@ if {$strips_fit < 1} {
 }
 set strips_wanted [expr {int(ceil($termination_l / (2.0 * $average_l) - 1e-9))}]
 set strips_side [expr {min($strips_wanted, $strips_fit)}]
-set strip_l [grid [expr {$termination_l / (2.0 * $strips_side)}]]
+
+# The schematic writes each termination resistor out as the same chain,
+# so print what it must follow. Strips are rounded to 10 nm, the step that
+# Magic's extraction reports.
+set strip_l [format %.2f [expr {round($termination_l / (2.0 * $strips_side) * 100.0) / 100.0}]]
+puts "termination: [expr {2 * $strips_side}] strips of $strip_l um in each resistor"
 
 # vertical plan, from the bottom
 set edge_bottom 0.0
@@ -258,7 +266,13 @@ set outp_y [expr {$pair_top - 0.7}]
 lassign [barspan $pair_top] pairbar_bottom pairbar_top
 set tap_y [expr {$pair_top + 0.375}]
 set vh_y [expr {$pairbar_top + 1.1}]
-set load_bottom [expr {$vh_y + 1.6}]
+set clamp_bottom [expr {$vh_y + 0.6}]
+set clamp_top [expr {$clamp_bottom + $clamp_w}]
+# With only its top gate contact, the clamp's cell centre sits 0.155 um
+# above the centre of its diffusion.
+set clamp_y [expr {$clamp_bottom + $clamp_w / 2.0 + 0.155}]
+lassign [barspan $clamp_top] clampbar_bottom clampbar_top
+set load_bottom [expr {$clampbar_top + 1.0}]
 set load_y [expr {$load_bottom + $load_l / 2.0 - 0.08 + $head}]
 set load_top [expr {$load_y + $load_l / 2.0 - 0.08 + $head}]
 set vdd_y [expr {$load_top - 1.05}]
@@ -425,6 +439,25 @@ for {set u 0} {$u < $units} {incr u} {
     }
     via2 $xp $outp_y
     via2 $xn $outn_y
+
+    # output clamp, mirrored about the unit centre
+    # Each device has its gate tied on m1 to its outer strip, which is on
+    # its own output, and its inner strip on the other output. The two rows
+    # cross the centre the same way.
+    set half_step [expr {[finger_step $clamp_l 1] / 2.0}]
+    foreach direction {-1 1} name {clamp_p clamp_n} line [list $xp $xn] \
+        row [list [expr {$clamp_top - 0.13}] [expr {$clamp_bottom + 0.13}]] {
+        set xc [expr {$x + $direction * $clamp_offset}]
+        mos sky130_fd_pr__nfet_01v8 u${u}_$name $xc $clamp_y $clamp_w $clamp_l 1 0
+        set own [expr {$xc + $direction * $half_step}]
+        set other [expr {$x - $direction * ($clamp_offset - $half_step)}]
+        gatebar [expr {min($own, $xc)}] [expr {max($own, $xc)}] $clamp_top
+        rect metal1 [expr {$own - 0.115}] [expr {$clamp_top - 0.2}] [expr {$own + 0.115}] [expr {$clampbar_bottom + 0.1}]
+        via1 $own $row
+        via1 $other $row
+        hwire metal2 $line $other $row 0.26
+        via2 $line $row
+    }
 
     # The P line starts at the N collector too, so each line crosses the
     # other's collector once.

@@ -55,7 +55,23 @@ xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
 * About 80 kOhm from each end node to the opposite output of the far end. We set the
 * value on the array sweep at tt, ss and ff, together with the ladder's end sections,
 * because a resistor to the common mode cannot move an end crossing.
-xrterm1 O01P O15N VSS sky130_fd_pr__res_high_po_0p69 L=158 mult=1 m=1
-xrterm2 O01N O15P VSS sky130_fd_pr__res_high_po_0p69 L=158 mult=1 m=1
+* Each resistor is drawn as a series chain of strips, half of them beside each end unit,
+* and every strip adds its own end resistance, so the chain is written out here as drawn.
+* The strips follow termination_l in scripts/array_layout.tcl. Each side gets
+* ceil(termination_l / (2 average_l)) strips unless the room beside the end unit caps it,
+* and each strip is termination_l over the strip count, rounded to 10 nm. The script
+* prints both, and for 158 um they are 6 strips of 26.33 um. Change the two files together.
+xrterm1_1 O01P RTERM1_1 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_2 RTERM1_1 RTERM1_2 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_3 RTERM1_2 RTERM1_3 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_4 RTERM1_3 RTERM1_4 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_5 RTERM1_4 RTERM1_5 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_6 RTERM1_5 O15N VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_1 O01N RTERM2_1 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_2 RTERM2_1 RTERM2_2 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_3 RTERM2_2 RTERM2_3 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_4 RTERM2_3 RTERM2_4 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_5 RTERM2_4 RTERM2_5 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_6 RTERM2_5 O15P VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
 
 .ends tyrwin_array
