@@ -101,6 +101,23 @@ crossings: all
 	echo "table in $(BUILD)/crossings/crossings.md"; \
 	exit $$status
 
+# chain mismatch crossing by crossing, from the offset samples of the last `make signoff`
+.PHONY: chain-table chain-200
+chain-table:
+	$(TCLSH) scripts/chain_table.tcl $(BUILD)/signoff/tyrwin tt
+	$(TCLSH) scripts/chain_table.tcl $(BUILD)/signoff/tyrwin ff
+
+# the same over 200 samples at tt, outside CI, with the spread of the 30-sample figure over blocks of 30
+# A missed row makes signoff sim exit 1, so the table is written first and the target then fails.
+CHAIN_JOBS ?= 4
+chain-200: all
+	@status=0; \
+	signoff sim signoff/tyrwin.toml offset --corner tt --samples 200 --schematic -j $(CHAIN_JOBS) \
+	    --out $(BUILD)/chain_200 || status=$$?; \
+	$(TCLSH) scripts/chain_table.tcl $(BUILD)/chain_200 tt 30 > $(BUILD)/chain_200/chain_table.md || exit 1; \
+	cat $(BUILD)/chain_200/chain_table.md; \
+	exit $$status
+
 # long records of the model outside CI: code density of a sine and a buck converter's output
 # PARAMS is a model parameter file; without it the nominal file of the logic bench is written and used.
 PARAMS ?=

@@ -6,7 +6,10 @@ specification. Each finding below names a concrete case that fails, its severity
 design, and the bench or run that now covers it. Where a covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``. R12 came from a second reading of the plan, after the first cut was built.
 R13 to R16 came from a reading of the first cut, its netlists, benches, waveforms and codes, and the mismatch
-estimate of R13 was computed from that cut's own array and latch samples before the chain bench existed.
+estimate of R13 was computed from that cut's own array and latch samples before the chain bench existed. R17 to
+R26 came from a reading of the built converter (its drawn array, circuits, benches, model and flow), and W6 and
+W7 from a reading of the plan for the chain over mismatch; the rows after R16 are the ones this design answers
+so far.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +140,33 @@ estimate of R13 was computed from that cut's own array and latch samples before 
        measures the second release like the first.
      - ``wakeup`` bench (rows wakeup_pulse, at most 10 cycles to 20 settled codes, and wakeup_pulse_ready,
        READY from the tenth edge; 3, 3 and 2 cycles and READY at edge 10 at tt, ss and ff in signoff sim runs of 2026-12-23)
+   * - R17
+     - Six block decks (array, offset, offset_latch, sampler, model_array, model_sampler) took VBN from an ideal
+       60 uA, while the bias gives 59, 42 and 82 uA at tt, ss and ff, so the array's gain and common mode at ss
+       and ff were judged on a bias that never exists.
+     - risks every block row at ss and ff
+     - Every block deck instantiates tyrwin_bias with PD low through 50 Ohm. On the old array this alone moved
+       crossing 1 at ff from -1.45 to -2.55 mV (array_crossing missed) and the smallest gain at ss from 7.40 to
+       6.18 (schematic, signoff sim of 2026-12-23).
+     - every block bench; ``array``, ``offset``, ``sampler`` and ``model`` rows at tt, ss and ff
+   * - R19, W6
+     - Chain mismatch missed by design (0.749 LSB at tt, 1.031 LSB at ff). The ff figure was worse than
+       independent crossings predicted from the latch_offset bench, because the chain's latches sat at the
+       array's common mode, 1.60 V at ff: the latch offset sigma there was 17.8 mV (15.0 mV at tt, 1.33 V),
+       against 13.2 mV at VDD - 0.45 V, and the ff gain was 5.2 to 6.1. Independent Gaussian crossings with the
+       samples' own sigmas give 1.07 LSB at ff, so no correlation is left over.
+     - risks DNL on silicon
+     - The bias core is an nfet_01v8_lvt replica of an input device at its current density, so the pair gain is
+       a resistor ratio. The loads went from 32 to 60 um (29 kOhm, 0.8 V drop at tt, output common mode 0.97 to
+       1.02 V at every corner), which lowers the latch offset to about 12 mV and raises the smallest array gain to
+       10.2, 9.5 and 10.6 at tt, ss and ff. Two diode-connected nfets across each pair's outputs clamp the swing
+       (see W7), and the termination was set again for them.
+     - ``offset`` bench, row chain_dnl: 0.330 LSB at tt and 0.346 LSB at ff (schematic, 30 samples, signoff sim
+       of 2026-12-23); ``scripts/chain_table.tcl`` prints each crossing's array sigma, latch share and gain
+   * - W7
+     - The track row was at its limit (0.799 ns at ss), and a higher pair gain adds Miller charge on VH.
+     - blocks sampler_tau
+     - Measured first: with 29 kOhm loads and no clamp, a fully steered pair drops 1.6 V and its VH-side device
+       goes into triode, so tau at the window top read 1.02 ns at tt (0.52 ns before). The output clamp holds
+       that device in saturation, and tau reads 0.796 ns at ss on the schematic, with no change to the switch.
+     - ``sampler`` bench, row sampler_tau at tt, ss and ff

@@ -7,11 +7,11 @@ E {}
 T {Preamplifier unit} -200 -360 0 0 0.4 0.4 {}
 T {30 um per side runs near 1 uA/um, so the common source stays above
 0.12 V at VH = 0.772 V, ss, -40 C. L = 0.5 for matching.} 340 -60 0 0 0.2 0.2 {}
-T {About 29 kOhm, a 0.8 V drop at tt. The bias holds gm x R_L,
-so the pair gain is about 15 at every corner} 340 -190 0 0 0.2 0.2 {}
+T {About 29 kOhm, a 0.67 V drop at tt. The bias holds gm x R_L,
+so the pair gain is 11 to 13 at every corner} 340 -190 0 0 0.2 0.2 {}
 T {Wide and short, so it drops a few mV at 60 uA} 340 140 0 0 0.2 0.2 {}
 T {Fixed tail size shared with the bias block,
-54 uA at tt from tyrwin_bias} 340 280 0 0 0.2 0.2 {}
+45 uA at tt from tyrwin_bias} 340 280 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -200 -260 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -120 -300 0 0 {name=p3 lab=OUTP}
