@@ -1,6 +1,6 @@
 * tyrwin_latch decision time and energy
 
-.param vcm={vdd-0.45}
+.param vcm={vdd-0.75}
 .param step=1m
 .csparam half={vdd/2}
 .csparam supply={vdd}
@@ -9,13 +9,23 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vss vss 0 0
 
-* strobe through a kit inverter, high from 5 ns to 15 ns of every 20 ns cycle
-vstbb stbb 0 pulse({vdd} 0 5n 100p 100p 9.9n 20n)
-xdrv stbb vss vss vdrv vdrv stb sky130_fd_sc_hd__inv_2
-CWSTB stb 0 3f
+* clock through 50 Ohm, rising at 2 ns and every 20 ns after, PD low through 50 Ohm
+vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 
-* power-down clear during the first cycle only
-vpdb pdb 0 pwl(0 0 1n 0 1.1n {vdd})
+* The clock generator, the other latches and every load run from vdrv, so that vdd carries the latch
+* under test alone.
+xclkgen clk pd phi phib stb cke pdb vdrv vss tyrwin_clkgen
+
+* STB and PDB run the latch column. PHI and PHIB share no stage with STB, so they carry their wires only.
+CWSTB stb 0 45f
+CWPDB pdb 0 60f
+ctails pdb 0 80f
+CWPHI phi 0 8f
+CWPHIB phib 0 8f
+ccke cke 0 40f
 
 * +1 mV, -1 mV, +1 mV, -1 mV, changed while STB is low
 vdiff diff 0 pwl(0 {step} 20.5n {step} 20.6n {-step} 40.5n {-step} 40.6n {step} 60.5n {step} 60.6n {-step})
@@ -30,9 +40,40 @@ con inn 0 10f
 
 xdut inp inn stb pdb q vdd vss tyrwin_latch
 
-* encoder input and wire
+* encoder input buffer and wire
+* The buffer's output carries the largest buffer load of the encoder, 10.5 fF of gate pins (T5), and its wire.
 CWQ q 0 6f
-xload q vss vss vdrv vdrv qload sky130_fd_sc_hd__inv_1
+xload q vss vss vdrv vdrv qbuf sky130_fd_sc_hd__buf_2
+cbuf qbuf 0 12f
+
+* the other fourteen latches on STB, seven deciding each way at 10 mV
+.subckt other_latch stb pdb q vdd vd=0
+ep srcp 0 vol='vcm + vd/2'
+en srcn 0 vol='vcm - vd/2'
+rsp srcp inp 10k
+rsn srcn inn 10k
+cop inp 0 10f
+con inn 0 10f
+xlatch inp inn stb pdb q vdd 0 tyrwin_latch
+cwq q 0 6f
+xload q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
+cbuf qbuf 0 12f
+.ends other_latch
+
+xother02 stb pdb q02 vdrv other_latch vd=10m
+xother03 stb pdb q03 vdrv other_latch vd=-10m
+xother04 stb pdb q04 vdrv other_latch vd=10m
+xother05 stb pdb q05 vdrv other_latch vd=-10m
+xother06 stb pdb q06 vdrv other_latch vd=10m
+xother07 stb pdb q07 vdrv other_latch vd=-10m
+xother08 stb pdb q08 vdrv other_latch vd=10m
+xother09 stb pdb q09 vdrv other_latch vd=-10m
+xother10 stb pdb q10 vdrv other_latch vd=10m
+xother11 stb pdb q11 vdrv other_latch vd=-10m
+xother12 stb pdb q12 vdrv other_latch vd=10m
+xother13 stb pdb q13 vdrv other_latch vd=-10m
+xother14 stb pdb q14 vdrv other_latch vd=10m
+xother15 stb pdb q15 vdrv other_latch vd=-10m
 
 .control
 set num_threads=1

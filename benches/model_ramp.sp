@@ -30,38 +30,39 @@ xdut vin refh refl clk pd
 + cke vdd 0 tyrwin_front
 
 * encoder input load
-* Each Q drives two to four gate inputs of the synthesised encoder, and two kit inverters stand in for
-* them. CKE clocks its ten flip-flops, and four inverters stand in for those.
-xload01a q01 0 0 vdd vdd load01a sky130_fd_sc_hd__inv_1
-xload01b q01 0 0 vdd vdd load01b sky130_fd_sc_hd__inv_1
-xload02a q02 0 0 vdd vdd load02a sky130_fd_sc_hd__inv_1
-xload02b q02 0 0 vdd vdd load02b sky130_fd_sc_hd__inv_1
-xload03a q03 0 0 vdd vdd load03a sky130_fd_sc_hd__inv_1
-xload03b q03 0 0 vdd vdd load03b sky130_fd_sc_hd__inv_1
-xload04a q04 0 0 vdd vdd load04a sky130_fd_sc_hd__inv_1
-xload04b q04 0 0 vdd vdd load04b sky130_fd_sc_hd__inv_1
-xload05a q05 0 0 vdd vdd load05a sky130_fd_sc_hd__inv_1
-xload05b q05 0 0 vdd vdd load05b sky130_fd_sc_hd__inv_1
-xload06a q06 0 0 vdd vdd load06a sky130_fd_sc_hd__inv_1
-xload06b q06 0 0 vdd vdd load06b sky130_fd_sc_hd__inv_1
-xload07a q07 0 0 vdd vdd load07a sky130_fd_sc_hd__inv_1
-xload07b q07 0 0 vdd vdd load07b sky130_fd_sc_hd__inv_1
-xload08a q08 0 0 vdd vdd load08a sky130_fd_sc_hd__inv_1
-xload08b q08 0 0 vdd vdd load08b sky130_fd_sc_hd__inv_1
-xload09a q09 0 0 vdd vdd load09a sky130_fd_sc_hd__inv_1
-xload09b q09 0 0 vdd vdd load09b sky130_fd_sc_hd__inv_1
-xload10a q10 0 0 vdd vdd load10a sky130_fd_sc_hd__inv_1
-xload10b q10 0 0 vdd vdd load10b sky130_fd_sc_hd__inv_1
-xload11a q11 0 0 vdd vdd load11a sky130_fd_sc_hd__inv_1
-xload11b q11 0 0 vdd vdd load11b sky130_fd_sc_hd__inv_1
-xload12a q12 0 0 vdd vdd load12a sky130_fd_sc_hd__inv_1
-xload12b q12 0 0 vdd vdd load12b sky130_fd_sc_hd__inv_1
-xload13a q13 0 0 vdd vdd load13a sky130_fd_sc_hd__inv_1
-xload13b q13 0 0 vdd vdd load13b sky130_fd_sc_hd__inv_1
-xload14a q14 0 0 vdd vdd load14a sky130_fd_sc_hd__inv_1
-xload14b q14 0 0 vdd vdd load14b sky130_fd_sc_hd__inv_1
-xload15a q15 0 0 vdd vdd load15a sky130_fd_sc_hd__inv_1
-xload15b q15 0 0 vdd vdd load15b sky130_fd_sc_hd__inv_1
+* Each Q drives one buf_2 of the synthesised encoder, which carries the largest buffer load of the
+* encoder (10.5 fF of gate pins) and its wire. CKE clocks its ten flip-flops, and four inverters stand in
+* for those.
+xload01 q01 0 0 vdd vdd qbuf01 sky130_fd_sc_hd__buf_2
+xload02 q02 0 0 vdd vdd qbuf02 sky130_fd_sc_hd__buf_2
+xload03 q03 0 0 vdd vdd qbuf03 sky130_fd_sc_hd__buf_2
+xload04 q04 0 0 vdd vdd qbuf04 sky130_fd_sc_hd__buf_2
+xload05 q05 0 0 vdd vdd qbuf05 sky130_fd_sc_hd__buf_2
+xload06 q06 0 0 vdd vdd qbuf06 sky130_fd_sc_hd__buf_2
+xload07 q07 0 0 vdd vdd qbuf07 sky130_fd_sc_hd__buf_2
+xload08 q08 0 0 vdd vdd qbuf08 sky130_fd_sc_hd__buf_2
+xload09 q09 0 0 vdd vdd qbuf09 sky130_fd_sc_hd__buf_2
+xload10 q10 0 0 vdd vdd qbuf10 sky130_fd_sc_hd__buf_2
+xload11 q11 0 0 vdd vdd qbuf11 sky130_fd_sc_hd__buf_2
+xload12 q12 0 0 vdd vdd qbuf12 sky130_fd_sc_hd__buf_2
+xload13 q13 0 0 vdd vdd qbuf13 sky130_fd_sc_hd__buf_2
+xload14 q14 0 0 vdd vdd qbuf14 sky130_fd_sc_hd__buf_2
+xload15 q15 0 0 vdd vdd qbuf15 sky130_fd_sc_hd__buf_2
+cbuf01 qbuf01 0 12f
+cbuf02 qbuf02 0 12f
+cbuf03 qbuf03 0 12f
+cbuf04 qbuf04 0 12f
+cbuf05 qbuf05 0 12f
+cbuf06 qbuf06 0 12f
+cbuf07 qbuf07 0 12f
+cbuf08 qbuf08 0 12f
+cbuf09 qbuf09 0 12f
+cbuf10 qbuf10 0 12f
+cbuf11 qbuf11 0 12f
+cbuf12 qbuf12 0 12f
+cbuf13 qbuf13 0 12f
+cbuf14 qbuf14 0 12f
+cbuf15 qbuf15 0 12f
 xloadcke1 cke 0 0 vdd vdd loadcke1 sky130_fd_sc_hd__inv_1
 xloadcke2 cke 0 0 vdd vdd loadcke2 sky130_fd_sc_hd__inv_1
 xloadcke3 cke 0 0 vdd vdd loadcke3 sky130_fd_sc_hd__inv_1

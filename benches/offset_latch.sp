@@ -1,7 +1,8 @@
 * TYRWIN latch offsets of one mismatch sample, each latch at its own crossing's common mode
 
 * The ladder and array come first, exactly as in the offset bench, so that with the same seed they take
-* the same mismatch and the latches draw theirs after them. measure/offset.tcl sets cm01 to cm15.
+* the same mismatch, and the clock generator and latches draw theirs after them. measure/offset.tcl sets
+* cm01 to cm15.
 
 vdd vdd 0 {vdd}
 vpdb pdb 0 {vdd}
@@ -59,10 +60,8 @@ cln14 on_14 0 5f
 clp15 op_15 0 5f
 cln15 on_15 0 5f
 
-* one latch for every crossing, strobed and loaded as in the latch offset bench
-.subckt chain_latch stbb pdb q vdd cm=1.35 vd=0
-xdrv stbb 0 0 vdd vdd stb sky130_fd_sc_hd__inv_2
-cwstb stb 0 3f
+* one latch for every crossing, each with the encoder's input buffer on Q
+.subckt chain_latch stb pdb q vdd cm=1.35 vd=0
 ep srcp 0 vol='cm + vd/2'
 en srcn 0 vol='cm - vd/2'
 rsp srcp inp 10k
@@ -71,32 +70,45 @@ cop inp 0 10f
 con inn 0 10f
 xdut inp inn stb pdb q vdd 0 tyrwin_latch
 cwq q 0 6f
-xload q 0 0 vdd vdd qload sky130_fd_sc_hd__inv_1
+xload q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
+cbuf qbuf 0 12f
 .ends chain_latch
 
 .param vd01=0 vd02=0 vd03=0 vd04=0 vd05=0 vd06=0 vd07=0 vd08=0
 + vd09=0 vd10=0 vd11=0 vd12=0 vd13=0 vd14=0 vd15=0
 .csparam half={vdd/2}
 
-* one strobe at 3 ns, power-down clear before it
-vstbb stbb 0 pulse({vdd} 0 3n 100p 100p 9.9n 40n)
-vpdbl pdbl 0 pwl(0 0 1n 0 1.1n {vdd})
+* strobe and clear from the clock generator, one clock edge at 1 ns through 50 Ohm, its own PD low through 50 Ohm
+* Q is read after STB falls, from the SR latches.
+vclk clk_src 0 pulse(0 {vdd} 0.95n 100p 100p 9.9n 40n)
+rclk clk_src clk 50
+vpdc pdc_src 0 0
+rpdc pdc_src pdc 50
+xclkgen clk pdc phi phib stb cke pdbl vdd 0 tyrwin_clkgen
 
-xlatch01 stbb pdbl q01 vdd chain_latch cm={cm01} vd={vd01}
-xlatch02 stbb pdbl q02 vdd chain_latch cm={cm02} vd={vd02}
-xlatch03 stbb pdbl q03 vdd chain_latch cm={cm03} vd={vd03}
-xlatch04 stbb pdbl q04 vdd chain_latch cm={cm04} vd={vd04}
-xlatch05 stbb pdbl q05 vdd chain_latch cm={cm05} vd={vd05}
-xlatch06 stbb pdbl q06 vdd chain_latch cm={cm06} vd={vd06}
-xlatch07 stbb pdbl q07 vdd chain_latch cm={cm07} vd={vd07}
-xlatch08 stbb pdbl q08 vdd chain_latch cm={cm08} vd={vd08}
-xlatch09 stbb pdbl q09 vdd chain_latch cm={cm09} vd={vd09}
-xlatch10 stbb pdbl q10 vdd chain_latch cm={cm10} vd={vd10}
-xlatch11 stbb pdbl q11 vdd chain_latch cm={cm11} vd={vd11}
-xlatch12 stbb pdbl q12 vdd chain_latch cm={cm12} vd={vd12}
-xlatch13 stbb pdbl q13 vdd chain_latch cm={cm13} vd={vd13}
-xlatch14 stbb pdbl q14 vdd chain_latch cm={cm14} vd={vd14}
-xlatch15 stbb pdbl q15 vdd chain_latch cm={cm15} vd={vd15}
+* latch column wires; PHI and PHIB share no stage with STB
+cwstb stb 0 45f
+cwpdb pdbl 0 60f
+ctails pdbl 0 80f
+cwphi phi 0 8f
+cwphib phib 0 8f
+ccke cke 0 40f
+
+xlatch01 stb pdbl q01 vdd chain_latch cm={cm01} vd={vd01}
+xlatch02 stb pdbl q02 vdd chain_latch cm={cm02} vd={vd02}
+xlatch03 stb pdbl q03 vdd chain_latch cm={cm03} vd={vd03}
+xlatch04 stb pdbl q04 vdd chain_latch cm={cm04} vd={vd04}
+xlatch05 stb pdbl q05 vdd chain_latch cm={cm05} vd={vd05}
+xlatch06 stb pdbl q06 vdd chain_latch cm={cm06} vd={vd06}
+xlatch07 stb pdbl q07 vdd chain_latch cm={cm07} vd={vd07}
+xlatch08 stb pdbl q08 vdd chain_latch cm={cm08} vd={vd08}
+xlatch09 stb pdbl q09 vdd chain_latch cm={cm09} vd={vd09}
+xlatch10 stb pdbl q10 vdd chain_latch cm={cm10} vd={vd10}
+xlatch11 stb pdbl q11 vdd chain_latch cm={cm11} vd={vd11}
+xlatch12 stb pdbl q12 vdd chain_latch cm={cm12} vd={vd12}
+xlatch13 stb pdbl q13 vdd chain_latch cm={cm13} vd={vd13}
+xlatch14 stb pdbl q14 vdd chain_latch cm={cm14} vd={vd14}
+xlatch15 stb pdbl q15 vdd chain_latch cm={cm15} vd={vd15}
 
 .control
 set num_threads=1
@@ -114,7 +126,7 @@ while pass < 9
     alterparam vd$k = $&middle
   end
   reset
-  tran 20p 12.5n
+  tran 20p 13.5n
   foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
     let qwave = v(q$k)
     let qend = qwave[length(qwave) - 1]

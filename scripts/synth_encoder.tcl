@@ -30,6 +30,12 @@ foreach path [list $rtl $liberty] {
 }
 file delete -force $gates $spice
 
+# Each SR output drives one buf_2 (1.7 fF, the smallest input among the kit's plain buffers and inverters),
+# which then drives the two to four gate inputs. iopadmap places it after abc, so the logic is mapped as
+# before, and the thermometer ports are named one by one so that no later input gets a buffer by accident.
+set input_buffer sky130_fd_sc_hd__buf_2
+set thermometer_ports [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat w:T $k}]
+
 # Yosys script
 set script [join [list \
     "read_liberty -lib $liberty" \
@@ -41,6 +47,7 @@ set script [join [list \
     "opt_clean -purge" \
     "setundef -zero" \
     "hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO" \
+    "iopadmap -bits -inpad $input_buffer X:A $thermometer_ports" \
     "insbuf -buf sky130_fd_sc_hd__buf_2 A X" \
     "opt_clean -purge" \
     "check -assert" \
