@@ -170,3 +170,47 @@ so far.
        goes into triode, so tau at the window top read 1.02 ns at tt (0.52 ns before). The output clamp holds
        that device in saturation, and tau reads 0.796 ns at ss on the schematic, with no change to the switch.
      - ``sampler`` bench, row sampler_tau at tt, ss and ff
+   * - R21
+     - In every unit (A B B A) the A devices had a tap column on their outer side and the B devices diffusion on
+       both, with no end dummy, so every pair saw a stress difference of one sign.
+     - risks offset on silicon
+     - A dummy device at both ends of each unit's input row (D A B B A D), one 5/0.5 nfet_01v8_lvt finger with
+       every terminal on VSS. The unit pitch went from 16 to 18.7 um.
+     - ``tyrwin_array`` configuration: drc, lvs (signoff's LVS drops the shorted dummies), SIGNOFF PASS
+   * - R22
+     - The P and N output lines of each odd pair ran 1.17 um apart for about 75 um (6.4 to 6.7 fF of mutual
+       capacitance).
+     - minor, inside the CI figures
+     - One P/N order for every line, the long lines 3.5 um apart with VSS shields between and beside them. The
+       mutual capacitance of O07 went from 6.70 to 2.94 fF (the rest is the unshielded metal 2 collectors).
+     - extraction; ``kick`` bench on the extracted array (row kick_settling)
+   * - R23
+     - The OUTN collector spanned all four devices and OUTP only the B devices, a 2.4 % P/N wiring difference.
+     - minor
+     - Equal collector spans, and a shielded dummy line outside O01P and O15N like every other line. In the
+       extraction the interior outputs carry 28.68 fF on P and 28.31 fF on N, of which 0.13 fF comes from the
+       clamp's N row beside the VH bus.
+     - extraction
+   * - R24
+     - The two termination resistors were single strips at 270 degrees with no dummies, while the averaging
+       strips are vertical with dummies.
+     - risks end crossings on silicon
+     - Each termination is a chain of six vertical 26.33 um strips like the averaging strips, three beside each
+       end unit, between dummy strips. The schematic lists the same six strips, since each carries its own end
+       resistance (the single-strip schematic read 4.8 % low).
+     - ``tyrwin_array`` lvs; array_crossing and array_dnl on the extracted array
+   * - R25
+     - The array had a p+ ring on VSS and no n-well ring, and nothing kept chip fill off it.
+     - risks silicon
+     - An n-well ring on VDD around the substrate ring, and the kit's fill block on metal 4 and metal 5 over the
+       whole cell. The fill block on metal 1 to 3 is not drawn: with it, the extraction that signoff runs read
+       360 fF of wiring instead of about 1,020 fF, because Magic reads those blocks back from the GDS as
+       obstructions between the wires. It stands in ``signoff/pending`` with that reason.
+     - drc; extraction
+   * - R26
+     - The pins stood in the way of the macro: opposite P/N order for odd and even crossings, 0.2 um square pins,
+       VH 8 um from PDB, one VSS entry.
+     - minor
+     - One P/N order, pins over the full wire width, VSS strapped and pinned at both edges, VH moved to the
+       right edge away from PDB and VBN.
+     - ``tyrwin_array`` lvs
