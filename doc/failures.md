@@ -22,6 +22,12 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 - **End crossings pulled inward by the clamp.** The clamp also limits the far end's full-scale signal that the
   crossed termination brings in, so with the 214 um termination crossings 1 and 15 moved 3 to 3.7 mV toward the
   centre. The termination is now 158 um.
+- **Array outputs still settling at the strobe.** The kick bench read 1.22 mV at tt on the extracted array with
+  29 kOhm loads. After a step of half the window, crossing 8's differential output was still moving by 4.3 mV/ns
+  at the strobe, because the loads and about 29 fF of wiring on each output give a time constant near 1.5 ns.
+  A later strobe helped little (1.07 mV with 0.63 ns more, 0.91 mV with 1.3 ns more, which the strobe delay row
+  does not allow at ss). The loads are now 22 kOhm with 61 uA tails, the same drop and gain, and the bench reads
+  0.85 mV at tt.
 
 ## Array layout
 
@@ -39,6 +45,21 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 - **Extracted array four times slower in the DC sweep.** The drawn array has 180 single-finger transistors
   where the schematic has 40 multi-finger ones, and the sweep of 0.25 mV steps took 168 s at tt. The array
   bench now steps 1 mV, which reads every crossing within 0.01 mV of the finer sweep in a quarter of the time.
+
+- **Fill block hid the wiring capacitance.** With the kit's fill block on metal 1 to 3 over the array, the
+  extraction read 360 fF of wiring instead of about 1,020 fF, because Magic reads those blocks back from the GDS
+  as obstructions between the wires and computes no sidewall or fringe capacitance for them. The same read-back
+  gave 1,018 false via1 enclosure marks. The array now blocks fill on metal 4 and 5 only.
+- **Uncrossed termination could not be drawn on one layer.** Crossed, the two termination links nest and never
+  meet, but uncrossed they overlap, so the planted fault shorted them. The chain ends now rise on metal 3, and the
+  fault only swaps the link rows.
+- **Outer shield against the termination riser.** With the outer shields at 3.51 um from the unit centre, the
+  last termination strip's metal 3 riser came within 0.3 um of unit 1's shield. The shields sit at 3.2 um.
+- **Dummy output lines cut at the clamp.** The clamp loop reused the variable that the dummy units later took as
+  the top of their output lines, which then stopped at the clamp row (metal 3 spacing and width errors, and LVS
+  split the dummies' outputs from their loads). The loop has its own variable.
+- **Termination strip 5 nm long.** On the 5 nm grid a strip came out 26.335 um and the extraction read 26.34 um.
+  Strips are rounded to 10 nm, so the schematic's chain and the extraction carry the same length.
 
 ## Sampler and clock phases
 
@@ -156,6 +177,18 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   sky130_fd_sc_hd__buf_2.
 - **conb_1 padding lost between steps.** OpenROAD keeps placement padding for the session only, not in the
   database, so the padding of the one conb_1 is set again in each step's PRE hook and in POST_CTS_TCL.
+
+## Kick bench
+
+- **Last slot without its closing edge.** The transient stopped exactly on the last clock edge, so the table
+  held one edge too few. It now stops 0.5 ns after that edge.
+- **Encoder defined twice.** `converter_cosim.inc` already includes the cosim encoder, so a second include gave
+  a redefinition warning. The bench includes the fixture only.
+- **NaN taken as a number.** `string is double` accepts `nan`, so the worst-magnitude step took it as a value.
+  Numbers are checked with a regular expression.
+- **Held VH depends on the time step.** At a 25 ps step, held VH sat 0.5 mV lower than at 100 ps, and 4 of 30
+  bracket-end decisions flipped at the same VIN. In held VH, 50 ps agrees with 25 ps within 0.03 mV, and the bench
+  uses 50 ps.
 
 ## Run time
 
