@@ -12,9 +12,9 @@ set tail_l 0.5
 set tail_nf 4
 set clamp_w 0.84
 set clamp_l 0.15
-set load_l 45
-set average_l 22.5
-set termination_l 127.2
+set load_l 60
+set average_l 30
+set termination_l 158
 
 set units 10
 

@@ -20,39 +20,39 @@ xpair7 VH T7 O13P O13N VBN PDB VDD VSS tyrwin_preamp
 xpair8 VH T8 O15P O15N VBN PDB VDD VSS tyrwin_preamp
 
 * averaging network
-* Each 22 kOhm averaging resistor (about the load) is split in two, and its midpoint
+* Each 29 kOhm averaging resistor (about the load) is split in two, and its midpoint
 * gives the even crossing between two pairs.
-xravg1 O01P O02P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg2 O02P O03P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg3 O01N O02N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg4 O02N O03N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg5 O03P O04P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg6 O04P O05P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg7 O03N O04N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg8 O04N O05N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg9 O05P O06P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg10 O06P O07P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg11 O05N O06N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg12 O06N O07N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg13 O07P O08P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg14 O08P O09P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg15 O07N O08N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg16 O08N O09N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg17 O09P O10P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg18 O10P O11P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg19 O09N O10N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg20 O10N O11N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg21 O11P O12P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg22 O12P O13P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg23 O11N O12N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg24 O12N O13N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg25 O13P O14P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg26 O14P O15P VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg27 O13N O14N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
-xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
+xravg1 O01P O02P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg2 O02P O03P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg3 O01N O02N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg4 O02N O03N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg5 O03P O04P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg6 O04P O05P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg7 O03N O04N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg8 O04N O05N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg9 O05P O06P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg10 O06P O07P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg11 O05N O06N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg12 O06N O07N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg13 O07P O08P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg14 O08P O09P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg15 O07N O08N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg16 O08N O09N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg17 O09P O10P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg18 O10P O11P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg19 O09N O10N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg20 O10N O11N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg21 O11P O12P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg22 O12P O13P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg23 O11N O12N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg24 O12N O13N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg25 O13P O14P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg26 O14P O15P VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg27 O13N O14N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
+xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=30 mult=1 m=1
 
 * end termination
-* About 65 kOhm from each end node to the opposite output of the far end. We set the
+* About 80 kOhm from each end node to the opposite output of the far end. We set the
 * value on the array sweep at tt, ss and ff, together with the ladder's end sections,
 * because a resistor to the common mode cannot move an end crossing.
 * Each resistor is drawn as a series chain of strips, half of them beside each end unit,
@@ -61,17 +61,17 @@ xravg28 O14N O15N VSS sky130_fd_pr__res_high_po_0p69 L=22.5 mult=1 m=1
 * ceil(termination_l / (2 average_l)) strips unless the room beside the end unit caps it,
 * and each strip is termination_l over the strip count, rounded to 10 nm. The script
 * prints both, and for 158 um they are 6 strips of 26.33 um. Change the two files together.
-xrterm1_1 O01P RTERM1_1 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm1_2 RTERM1_1 RTERM1_2 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm1_3 RTERM1_2 RTERM1_3 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm1_4 RTERM1_3 RTERM1_4 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm1_5 RTERM1_4 RTERM1_5 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm1_6 RTERM1_5 O15N VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_1 O01N RTERM2_1 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_2 RTERM2_1 RTERM2_2 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_3 RTERM2_2 RTERM2_3 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_4 RTERM2_3 RTERM2_4 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_5 RTERM2_4 RTERM2_5 VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
-xrterm2_6 RTERM2_5 O15P VSS sky130_fd_pr__res_high_po_0p69 L=21.2 mult=1 m=1
+xrterm1_1 O01P RTERM1_1 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_2 RTERM1_1 RTERM1_2 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_3 RTERM1_2 RTERM1_3 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_4 RTERM1_3 RTERM1_4 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_5 RTERM1_4 RTERM1_5 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm1_6 RTERM1_5 O15N VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_1 O01N RTERM2_1 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_2 RTERM2_1 RTERM2_2 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_3 RTERM2_2 RTERM2_3 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_4 RTERM2_3 RTERM2_4 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_5 RTERM2_4 RTERM2_5 VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
+xrterm2_6 RTERM2_5 O15P VSS sky130_fd_pr__res_high_po_0p69 L=26.33 mult=1 m=1
 
 .ends tyrwin_array

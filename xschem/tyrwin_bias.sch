@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {replica of an input device at its current density, 5 uA in 5 um, so gm x R_L tracks} 40 -20 0 0 0.2 0.2 {}
+T {replica of an input device at its current density, 3.7 uA in 5 um, so gm x R_L tracks} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2
 W=20
 L=0.5
@@ -47,14 +47,14 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {four units of MN1, K = 4} 440 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=RB
-L=25
+L=34
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {gm of MN1 is about 1.3 / RB, and the tails copy 12 times the core current (61 uA at tt)} 840 -20 0 0 0.2 0.2 {}
+T {gm of MN1 is about 1.3 / RB, and the tails copy 12 times the core current (45 uA at tt)} 840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
 W=4
 L=1

@@ -7,12 +7,11 @@ E {}
 T {Preamplifier unit} -200 -360 0 0 0.4 0.4 {}
 T {30 um per side runs near 1 uA/um, so the common source stays above
 0.12 V at VH = 0.772 V, ss, -40 C. L = 0.5 for matching.} 340 -60 0 0 0.2 0.2 {}
-T {About 22 kOhm, a 0.67 V drop at tt. The bias holds gm x R_L,
-so the pair gain is 11 to 13 at every corner. R_L sets the
-outputs' settling at the strobe, about 1 ns with the wiring} 340 -190 0 0 0.2 0.2 {}
+T {About 29 kOhm, a 0.67 V drop at tt. The bias holds gm x R_L,
+so the pair gain is 11 to 13 at every corner} 340 -190 0 0 0.2 0.2 {}
 T {Wide and short, so it drops a few mV at 60 uA} 340 140 0 0 0.2 0.2 {}
 T {Fixed tail size shared with the bias block,
-61 uA at tt from tyrwin_bias} 340 280 0 0 0.2 0.2 {}
+45 uA at tt from tyrwin_bias} 340 280 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -200 -260 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -120 -300 0 0 {name=p3 lab=OUTP}
@@ -22,7 +21,7 @@ C {devices/ipin.sym} -200 -180 0 0 {name=p6 lab=PDB}
 C {devices/iopin.sym} -120 -220 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -120 -180 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 120 -150 0 0 {name=R1
-L=45
+L=60
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -30,7 +29,7 @@ C {devices/lab_pin.sym} 120 -180 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 -120 0 0 {name=l2 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 100 -150 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 320 -150 0 0 {name=R2
-L=45
+L=60
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

@@ -22,12 +22,14 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 - **End crossings pulled inward by the clamp.** The clamp also limits the far end's full-scale signal that the
   crossed termination brings in, so with the 214 um termination crossings 1 and 15 moved 3 to 3.7 mV toward the
   centre. The termination is now 158 um.
-- **Array outputs still settling at the strobe.** The kick bench read 1.22 mV at tt on the extracted array with
-  29 kOhm loads. After a step of half the window, crossing 8's differential output was still moving by 4.3 mV/ns
-  at the strobe, because the loads and about 29 fF of wiring on each output give a time constant near 1.5 ns.
-  A later strobe helped little (1.07 mV with 0.63 ns more, 0.91 mV with 1.3 ns more, which the strobe delay row
-  does not allow at ss). The loads are now 22 kOhm with 61 uA tails, the same drop and gain, and the bench reads
-  0.85 mV at tt.
+- **Array outputs still settling at the strobe, not fixed.** The kick bench read 1.22 mV at tt on the extracted
+  array. After a step of half the window, crossing 8's differential output was still moving by 4.3 mV/ns at
+  the strobe, because the 29 kOhm loads and about 29 fF of wiring on each output give a time constant near
+  1.5 ns. A later strobe helped little (1.07 mV with 0.63 ns more, 0.91 mV with 1.3 ns more, which the strobe
+  delay row does not allow at ss). Loads of 22 kOhm with 61 uA tails (the same drop and gain) read 0.85, 0.78 and
+  1.04 mV at tt, ss and ff, but the faster outputs then follow VH during track, so their Miller charge put the
+  track time constant at 0.827 ns at ss. Those loads were taken back, and kick_settling stands in the pending
+  list.
 
 ## Array layout
 
