@@ -188,3 +188,13 @@ proc adc::fail {message} {
     puts stderr "error: $message"
     exit 1
 }
+
+# first strobe after an edge and before the next one, or "" where there is none
+proc adc::strobe_after {strobes edge next} {
+    foreach candidate $strobes {
+        if {$candidate > $edge} {
+            return [expr {$candidate < $next ? $candidate : ""}]
+        }
+    }
+    return ""
+}

@@ -29,14 +29,8 @@ proc kick::trials {table vdd first transitions} {
     for {set i 0} {$i < $count} {incr i} {
         set edge [lindex $edges [expr {$first + $i}]]
         set next [lindex $edges [expr {$first + $i + 1}]]
-        set strobe ""
-        foreach candidate $strobes {
-            if {$candidate > $edge} {
-                set strobe $candidate
-                break
-            }
-        }
-        if {$strobe eq "" || $strobe >= $next} {
+        set strobe [adc::strobe_after $strobes $edge $next]
+        if {$strobe eq ""} {
             error [format "no strobe after the edge at %.3f ns" [expr {$edge * 1e9}]]
         }
         set name q[lindex $transitions $i]

@@ -31,14 +31,8 @@ proc sine::held_errors {table vdd first count} {
     for {set n $first} {$n < $first + $count} {incr n} {
         set edge [lindex $edges $n]
         set next [lindex $edges [expr {$n + 1}]]
-        set strobe ""
-        foreach candidate $strobes {
-            if {$candidate > $edge} {
-                set strobe $candidate
-                break
-            }
-        }
-        if {$strobe eq "" || $strobe >= $next} {
+        set strobe [adc::strobe_after $strobes $edge $next]
+        if {$strobe eq ""} {
             error "no strobe between edge [expr {$n + 1}] and the next edge"
         }
         set sampled [adc::value_at $times $input $edge]

@@ -10,8 +10,12 @@ loaded nfet_01v8_lvt pairs. Each pair compares the held input with one tap of a 
 averaging network joins neighbouring pair outputs, so the eight pairs set all fifteen zero crossings, and two
 termination resistors crossed between the end nodes (O01P to O15N, O01N to O15P) hold crossings 1 and 15 in
 place. Fifteen StrongARM latches with NAND SR latches resolve the crossings, and a synthesised encoder removes
-single bubbles by a majority of three and registers D[3:0]. A constant-gm mirror biases the tails. PD switches
-the bias, the tails and every clock.
+single bubbles by a majority of three and registers D[3:0]. A constant-gm mirror biases the tails, and its core
+device is a copy of an input device at the pairs' current density, so the pair gain is a ratio of resistors and
+holds from -40 to 85 C. The 29 kOhm loads drop 0.67 V at tt, which sets the latches' input common mode near
+1.1 V and the smallest array gain near 9. Two diode-connected nfets across each pair's outputs clamp a fully
+steered pair, so its VH device stays saturated and does not load VH. PD switches the bias, the tails and every
+clock.
 
 ```
              CLK  PD
@@ -104,6 +108,8 @@ from the CI run's benches by `make datasheet-plots`.
     make model-records-tt  # the same with the parameters that the model bench takes at tt
     make overrange         # inputs outside the window at tt, ss and ff, for the datasheet
     make crossings         # block benches at the crossings of the ranges
+    make chain-table       # the chain mismatch crossing by crossing, from the offset samples of the last make check
+    make chain-200         # the chain mismatch over 200 samples at tt, with the spread of 30-sample figures
     make datasheet-plots   # the datasheet's plots from the runs of the last make check
 
 `make check` is the project's test command, and `.ci/run` runs it in a clean clone. The sign-off is made by
@@ -148,6 +154,14 @@ func, wakeup, power and powerdown benches simulate the whole converter with ever
 in Icarus through d_cosim (benches/converter_cosim.inc), which halves their time. In func and ramp the input
 level changes 8 ns after a sampling edge, after every latch has decided and before the next track phase.
 Every simulation uses KLU, which takes about a quarter off the converter benches.
+
+Every block bench that needs VBN takes it from tyrwin_bias with PD low through 50 Ohm, so the array, offset,
+sampler and model benches see the tails of 45, 32 and 61 uA that the bias gives at tt, ss and ff. The latch
+benches take STB from the clock generator with fifteen latches on it, and load Q with the encoder's first
+stage, one sky130_fd_sc_hd__buf_2 on each thermometer input, with its wire. The kick bench (measure/kick.tcl)
+runs the front end on its own strobe and finds each of the fifteen transitions to 0.25 mV in held VH by a
+search over VIN, one conversion of each transition in a run, each after a step of half the window. It prints
+their largest difference from the DC crossings of the same array (row kick_settling).
 
 CPU seconds of each bench run in the CI run of commit 5345d04 (ngspice's analysis time, from `tclsh
 scripts/cpu_times.tcl`; the command benches print their own). The whole run took 44 minutes on 8 cores, of
