@@ -28,45 +28,51 @@ and writes `build/crossings/crossings.md` with `scripts/crossings_table.tcl`. Th
 array bench. Since `--corner` replaces each row's own corners, the clock_gate_powerdown row, which the
 sign-off judges at ff alone, is judged at every crossing here.
 
-The table below is from `make crossings CROSSINGS_JOBS=1` on 2026-12-23, on the working tree at commit
-f4dd5dd. Every figure is from the schematic. `--schematic` keeps the array on its schematic, which carries no
-wire loads now that the array has a layout.
+The table below is from `make crossings CROSSINGS_JOBS=2` on 2026-12-24, on the working tree of commit 9e666ef
+(the replica bias, 29 kOhm loads and output clamp). Every figure is from the schematic. `--schematic` keeps the
+array on its schematic, which carries no wire loads now that the array has a layout. The pedestal rows run at
+1.62, 1.8 and 1.98 V at every crossing and the latch rows at -40, 27 and 85 C, and each cell below gives the
+worst of those runs.
 
 | Row | Limit | Unit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| bias_startup | at most 100 | ns | 39.43 | 42.95 | 37.13 | 41.69 |
-| bias_loop | at most -2 | dB | -5.905 | -5.727 | -5.649 | -6.119 |
-| array_crossing | at most 2 | mV | 1.476 | 1.672 | 1.649 | 1.828 |
-| array_gain | at least 4 | | 6.596 | 6.074 | 5.685 | 6.873 |
-| sampler_tau | at most 0.8 | ns | 0.7259 | 0.6593 | 0.6864 | 0.6579 |
-| sampler_pedestal_low | -2.5 to 2.5 | mV | 1.413 | 2.440 | 1.460 | -2.227 |
-| sampler_pedestal_high | -2.5 to 2.5 | mV | **-2.903** | **11.31** | **-3.035** | 2.019 |
-| latch_decision | at most 3 | ns | 1.638 | 0.7746 | 1.638 | 0.5578 |
-| latch_energy | at most 100 | fJ | 51.67 | 59.03 | 51.67 | 97.07 |
+| bias_startup | at most 100 | ns | 47.24 | 45.65 | 44.84 | 41.59 |
+| bias_loop | at most -2 | dB | -7.634 | -8.264 | -7.514 | -8.763 |
+| array_crossing | at most 2 | mV | 1.656 | 0.971 | 1.839 | 1.287 |
+| array_gain | at least 4 | | 8.222 | 8.864 | 8.085 | 9.823 |
+| sampler_tau | at most 0.8 | ns | 0.768 | **0.896** | 0.765 | 0.688 |
+| sampler_pedestal_low, worst over supply | -2.5 to 2.5 | mV | **-4.562** | **2.521** | **-4.574** | **2.502** |
+| sampler_pedestal_high, worst over supply | -2.5 to 2.5 | mV | **-3.870** | **7.266** | **-3.941** | **7.162** |
+| latch_decision, worst over temperature | at most 3 | ns | 2.242 | 1.126 | 2.242 | 0.590 |
+| latch_energy, worst over temperature | at most 100 | fJ | 50.06 | 53.13 | 50.06 | 88.57 |
 | strobe_delay | 2 to 5.5 | ns | 4.739 | 3.859 | 4.739 | 2.637 |
-| clock_gate_powerdown | at most 1 | uA | 0.1434 | 0.8982 | 0.1434 | **1.767** |
+| clock_gate_powerdown | at most 1 | uA | 0.143 | 0.898 | 0.143 | **1.767** |
 
 Figures in bold were judged missed by signoff. Every block works at every crossing. The latch resolves +-1 mV
-in both directions, the clock generator holds STB, CKE and PHI low in power-down, and the bias mirror starts
-from both power-down release and a supply ramp. Each tail carries 49 uA at ss_cold and 61 uA at
-ff_hot_low.
+in both directions on the clock generator's strobe with the encoder's input buffer on Q, the clock generator
+holds STB, CKE and PHI low in power-down, and the bias mirror starts from both power-down release and a supply
+ramp. The array's output common mode is lowest at ff_hot_low (0.86 V at the crossings).
 
 ## Misses
 
-The hold pedestal at the top of the window is +11.3 mV at ff_hot_low, 0.7 LSB. It is a supply effect and not
-a temperature one, because the same sampler at ff and 1.98 V gives +2.0 to +2.2 mV. At ss with low or nominal
-passives the pedestal at the top is -3.0 and -2.9 mV, a little beyond the -2.8 mV of the locked ss corner,
-because the smaller MIM capacitance takes the same injected charge. The clock generator's power-down current
-at ff_rc_high is that of the locked ff corner, since its leakage does not depend on the resistors.
+The track time constant misses at ff_hot_low (0.896 ns against 0.8 ns, at the window top). At 1.62 V and 85 C the
+load drop is largest and the output common mode lowest, so the VH device of a clamped pair at the top of the
+window leaves saturation and its channel loads VH. With the 0.8 V drop of the first cut of these loads it read
+1.03 ns there. The case stands in `signoff/pending`.
 
-The other rows hold. The nearest to their limits are array_crossing at ff_rc_high (1.83 mV against 2 mV) and
-latch_energy at ff_rc_high (97 fJ against 100 fJ, the same as at ff).
+The pedestal rows miss across the supply range as they do at the locked corners (see below): the switch
+charge scales with the supply. The clock generator's power-down current at ff_rc_high is that of the locked ff
+corner, since its leakage does not depend on the resistors.
+
+The nearest of the other rows to their limits are array_crossing at ss_rc_low (1.84 mV against 2 mV) and the
+latch decision at ss_cold and -40 C (2.24 ns against 3 ns).
 
 ## Sampler pedestal over the supply
 
 Because the pedestal moved with the supply, the sampler bench was also run at each locked corner with VDD at
 both ends of its range (`signoff sim crossings/tyrwin_crossings.toml sampler --corner tt,ss,ff --at
-vdd=1.62,1.98 --schematic`). Values are in mV, from the schematic.
+vdd=1.62,1.98 --schematic`). Values are in mV, from the schematic of the first array (16 kOhm loads, working
+tree of commit f4dd5dd); the table of crossings above has the pedestal of the present array at the crossings.
 
 | Corner | VDD | At 0.772 V | At 0.900 V | At 1.028 V |
 |---|---|---|---|---|
@@ -83,9 +89,9 @@ and the slower clock edges at low supply change how the main nfet's charge divid
 two dummies cannot hold every corner and supply within +-2.5 mV. A linear fit of their widths from runs at 15 and 17 um (nfet dummy) and 32 and 36 um
 (pfet dummy) over the seven corners of the locked set and the crossings leaves at least 4.2 mV at one of them.
 
-The full converter at ff_hot_low still reads all 16 mid-code levels right (func, 16 of 16), and every sine
-code is within 1 LSB (sine.max_error_lsb = 1). The sine_margin row misses there, with VH 10.16 mV from VIN
-against 10 mV. Both come from `signoff sim crossings/tyrwin_crossings.toml func` (and `sine`) `--corner
+On that first array, the full converter at ff_hot_low still read all 16 mid-code levels right (func, 16 of 16), and every sine
+code was within 1 LSB (sine.max_error_lsb = 1). The sine_margin row missed there, with VH 10.16 mV from VIN
+against 10 mV. Both came from `signoff sim crossings/tyrwin_crossings.toml func` (and `sine`) `--corner
 ff_hot_low --schematic`.
 
 ## What follows in the sign-off
