@@ -157,18 +157,23 @@ so far.
        samples' own sigmas give 1.07 LSB at ff, so no correlation is left over.
      - risks DNL on silicon
      - The bias core is an nfet_01v8_lvt replica of an input device at its current density, so the pair gain is
-       a resistor ratio. The loads went from 32 to 60 um (29 kOhm, 0.8 V drop at tt, output common mode 0.97 to
-       1.02 V at every corner), which lowers the latch offset to about 12 mV and raises the smallest array gain to
-       10.2, 9.5 and 10.6 at tt, ss and ff. Two diode-connected nfets across each pair's outputs clamp the swing
-       (see W7), and the termination was set again for them.
-     - ``offset`` bench, row chain_dnl: 0.330 LSB at tt and 0.346 LSB at ff (schematic, 30 samples, signoff sim
-       of 2026-12-23); ``scripts/chain_table.tcl`` prints each crossing's array sigma, latch share and gain
+       a resistor ratio. The loads went from 32 to 60 um (29 kOhm, 0.67 V drop with 45 uA tails at tt, output
+       common mode 1.10 to 1.16 V at the locked corners), which lowers the latch offset sigma to 11.8 to 12.3 mV
+       and raises the smallest array gain to 9.0, 8.3 and 9.5 at tt, ss and ff. Two diode-connected nfets across
+       each pair's outputs clamp the swing (see W7), and the termination was set again for them. A first cut with
+       a 0.8 V drop (54 uA tails) read 0.330 and 0.346 LSB; it was taken back for the track row at 1.62 V and
+       85 C.
+     - ``offset`` bench, row chain_dnl: 0.405 LSB at tt and 0.368 LSB at ff (schematic, 30 samples, the latches
+       on the clock generator's strobe and the encoder's buffer, signoff sim of 2026-12-24);
+       ``scripts/chain_table.tcl`` prints each crossing's array sigma, latch share and gain
    * - W7
      - The track row was at its limit (0.799 ns at ss), and a higher pair gain adds Miller charge on VH.
      - blocks sampler_tau
      - Measured first: with 29 kOhm loads and no clamp, a fully steered pair drops 1.6 V and its VH-side device
        goes into triode, so tau at the window top read 1.02 ns at tt (0.52 ns before). The output clamp holds
-       that device in saturation, and tau reads 0.796 ns at ss on the schematic, with no change to the switch.
+       that device in saturation, and with the 45 uA tails tau reads 0.777 ns at ss on the extracted array, with no
+       change to the switch. A faster array (22 kOhm loads, 61 uA tails) put it back at 0.827 ns, because its
+       outputs then follow VH in track with their Miller charge, and a switch 17 % wider did not help (0.827 ns).
      - ``sampler`` bench, row sampler_tau at tt, ss and ff
    * - R21
      - In every unit (A B B A) the A devices had a tap column on their outer side and the B devices diffusion on
@@ -214,3 +219,27 @@ so far.
      - One P/N order, pins over the full wire width, VSS strapped and pinned at both edges, VH moved to the
        right edge away from PDB and VBN.
      - ``tyrwin_array`` lvs
+   * - R18
+     - The latch benches loaded Q with one inverter and 6 fF and took STB from an inverter on an ideal pulse, while
+       the encoder put two to four gate inputs on each SR output; with four inputs the latch energy at ff was
+       123 fJ against the 100 fJ row.
+     - blocks latch_energy once measured
+     - The encoder's synthesis puts one sky130_fd_sc_hd__buf_2 on each thermometer input (74 cells), so each SR
+       output drives one gate. The latch, latch_offset and chain benches take STB from the clock generator with
+       fifteen latches on it and load Q with that buffer and its wire. The latch rows also run at -40 and 85 C
+       at every corner, which covers ss, 1.62 V, 85 C.
+     - rows latch_energy (at most 88.6 fJ, ff and 85 C), latch_decision (at most 2.24 ns, ss and -40 C) and
+       latch_offset_sigma (12.2, 11.8 and 12.3 mV at tt, ss and ff, common mode VDD - 0.75 V), schematic,
+       signoff sim of 2026-12-24
+   * - R20
+     - Nothing saw the latches' kick into the averaging network and VH, or the array's settling at the strobe.
+     - risks DNL and sine on silicon
+     - A command bench of sampler, ladder, array and fifteen latches on the clock generator's strobe finds each
+       transition to 0.25 mV in held VH, each after a step of half the window, against the DC crossings of the
+       same array. It reads 1.217 mV at tt on the extracted array: the outputs are still settling at the strobe
+       (time constant near 1.5 ns), and the latch's own memory is only 0.04 mV at the input. A strobe 0.63 and
+       1.3 ns later read 1.067 and 0.912 mV; 22 kOhm loads read 0.85, 0.78 and 1.04 mV at tt, ss and ff but
+       missed the track row. The row stands in ``signoff/pending`` with these attempts.
+     - ``kick`` bench, row kick_settling at tt, ss and ff. The row can fail: the first array with the strobe
+       delay cut to 1.45 ns (clock generator delay devices at L = 0.7 um) read 1.162 mV against 0.968 mV as
+       designed (tt, schematic, scratch copy)

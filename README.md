@@ -85,8 +85,8 @@ not listed here (sampler tau, latch, strobe delay) are in the datasheet.
 
 The real-number model (model/tyrwin_model.sv) takes its transitions from the array's DC sweep, its pedestal
 from a sampler deck and its wake-up time from the start-up deck, all at the corner it runs at. The model
-bench then runs its own transistor ramp through the fifteen SR outputs, with two kit inverters on each Q and
-four on CKE in place of the encoder, and the model in Icarus on the same ramp. Both sets of transitions lie on
+bench then runs its own transistor ramp through the fifteen SR outputs, with the encoder's input buffer on each
+Q and four inverters on CKE in place of the encoder, and the model in Icarus on the same ramp. Both sets of transitions lie on
 the same 2 mV grid, so the agreement is read in steps of 0.125 LSB. The logic bench runs the encoder RTL
 inside the model with a nominal parameter file, and the flow bench takes the encoder through the stock
 OpenROAD flow at the slow and fast libraries with a 5 % derate.
@@ -140,7 +140,8 @@ xschem, Yosys, Icarus, Magic, Netgen, KLayout, OpenROAD and its flow scripts, si
 Leaf cells are netlisted by xschem with the kit's symbols, which write junction areas. Estimated wire loads
 are capacitors named CW on the long nets; the drawn array has none, since its extraction holds them. The build
 writes the array's .mag and GDS into build/layout, and neither is committed. The encoder is synthesised by
-`scripts/synth_encoder.tcl` with Yosys to sky130_fd_sc_hd (59 cells) and written as a SPICE subcircuit of kit
+`scripts/synth_encoder.tcl` with Yosys to sky130_fd_sc_hd (74 cells, of which 15 are the buffers on the thermometer
+inputs, so each SR output drives one gate) and written as a SPICE subcircuit of kit
 cells. `scripts/encoder_cosim.tcl` compiles the same gate netlist with the kit's Verilog models into an Icarus
 image and wraps it in a d_cosim subcircuit, with one kit inverter on each input for every cell pin that the
 input drives and a kit buffer on each output.

@@ -9,17 +9,22 @@ off between pulses in light load.
 
 A CMOS transmission gate (nfet_01v8_lvt and pfet_01v8_lvt, the pfet's well on VIN) tracks VIN while CLK is low
 and samples it on the rising edge onto a 6 x 6 um MIM capacitor. The held voltage VH drives the gates of eight
-nfet_01v8_lvt pairs with res_high_po loads. Pair j compares VH with tap T(2j-1) of a res_high_po ladder between
-REFL and REFH. A resistor network averages neighbouring outputs, so the eight pairs give fifteen zero crossings,
-and two termination resistors crossed between the end nodes hold crossings 1 and 15 in place. The pairs are
-drawn as a matched row of ten units (A B B A pairs, with dummies), and every converter figure below is simulated
-with that extracted layout, except the mismatch rows, which use the array's schematic.
+nfet_01v8_lvt pairs with 29 kOhm res_high_po loads. Pair j compares VH with tap T(2j-1) of a res_high_po ladder
+between REFL and REFH. A resistor network averages neighbouring outputs, so the eight pairs give fifteen zero
+crossings, and two termination resistors crossed between the end nodes hold crossings 1 and 15 in place. Two
+diode-connected nfets across each pair's outputs clamp a fully steered pair, so its VH device stays saturated
+and does not load VH. The pairs are drawn as a matched row of ten units (each input row D A B B A D, with dummy
+units at both ends and shielded output lines), and every converter figure below is simulated with that
+extracted layout, except the mismatch rows, which use the array's schematic.
 
 A fixed delay after the edge, the strobe STB fires fifteen StrongARM latches. NAND SR latches hold their
-decisions for the rest of the cycle, so they serve as the thermometer register. The encoder (59 cells of
-sky130_fd_sc_hd) removes single bubbles by a majority of three, encodes the code and registers D[3:0] on the
-next rising edge. A constant-gm mirror biases the tails. PD switches off the bias, the tails and every clock,
-and the SR latches and the encoder's registers are cleared while it is high.
+decisions for the rest of the cycle, so they serve as the thermometer register. The encoder (74 cells of
+sky130_fd_sc_hd, one input buffer on each thermometer bit, so each latch drives a single gate) removes single
+bubbles by a majority of three, encodes the code and registers D[3:0] on the next rising edge. A constant-gm
+mirror biases the tails. Its core device copies an input device at the pairs' current density, so the pair gain
+is a ratio of resistors and holds over temperature and process, while the tail current follows (45, 32 and
+61 uA at tt, ss and ff). PD switches off the bias, the tails and every clock, and the SR latches and the
+encoder's registers are cleared while it is high.
 
 ![The drawn preamplifier array](array_layout.png)
 

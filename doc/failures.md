@@ -113,6 +113,13 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   to 97 fJ.
 - **No model for a 0.4 um finger.** A W = 0.8 um device with nf = 2 is below the 0.42 um minimum finger, and
   ngspice stops with "could not find a valid modelname". Such devices use W = 0.84 or nf = 1.
+- **Latch decides the wrong way at 85 C with a 1.35 V common mode, not fixed.** On the clock generator's strobe,
+  every +-1 mV strobe at tt and ss went the wrong way there, and the decision depends on the previous state
+  (about +-0.8 mV at 1.05 V and 85 C, +-0.375 mV at 1.05 V and 27 C). The SR NAND's input pfets likely load
+  SETB and RSTB differently with the stored state. The rows sit at VDD - 0.75 V, where +-1 mV still decides
+  right, and an isolating NOR SR latch cost 108 fJ at ff.
+- **Offset samples spread over every core.** `signoff sim` without `-j` runs all 30 samples at once; runs pass
+  `-j` with the number of free cores.
 
 ## Clock generator
 
