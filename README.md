@@ -49,39 +49,48 @@ whole cycle, so they are the encoder's thermometer register.
 
 ## Results
 
-doc/datasheet.md describes the converter for its users and gives every figure. In short, from the CI run of
-commit 5345d04 (`make check` in a clean clone with an empty HOME, 44 minutes on 8 cores), where "ext" means the
-drawn array extracted and every other block its schematic:
+doc/datasheet.md describes the converter for its users and gives every figure. In short, from a clean-clone run
+of `.ci/run` on commit bb3bb47 (`make check` with an empty HOME, 68 minutes on 8 cores, 16,964 CPU-s, while a
+200-sample chain run and another bench ran beside it at low priority), where "ext" means the drawn array
+extracted and every other block its schematic:
 
 | Row | Figure | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | 16 | 16 |
-| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 3 | 3 | 3 |
-| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 3, 10 | 2, 10 |
-| power | power.power_mw | <= 2.0 mW | ext | 1.104 | | |
+| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 3 | 4 | 3 |
+| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 2, 10 | 3, 10 |
+| power | power.power_mw | <= 2.0 mW | ext | 0.877 | | |
 | powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 1.93 |
 | sine | sine.max_error_lsb | <= 1 LSB | ext | 1 | 1 | 1 |
-| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 1.82 | 3.20 | 3.68 |
+| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.65 | 3.09 | 3.88 |
 | dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
-| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 0.85 to 1.67 | | |
+| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 1.22 to 2.03 | | |
 | model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0 | 0.125 |
-| bias_startup | startup.settle_ns | <= 100 ns | sch | 39.1 | 41.3 | 36.5 |
-| bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | -5.81 | -6.10 | -5.53 |
+| bias_startup | startup.settle_ns | <= 100 ns | sch | 36.8 | 49.4 | |
+| bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | | -7.72 | |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0 | RTL in the model | 0, 0 | | |
 | flow_setup, flow_hold, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | routed encoder | 8.12, 0.18, 0 | | |
-| array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | 0.82, 6.35 | 1.34, 7.40 | 1.45, 5.30 |
-| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | **0.749** | | **1.031** |
-| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +0.85 / -0.46 / **-3.08** | +1.25 / -0.97 / **-4.24** | +2.43 / +0.46 / -2.32 |
-| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | +2.10 / +0.31 / -1.82 | **-2.78 / -3.15 / -3.60** | **+11.43 / +6.59** / +2.12 |
+| array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | | 1.53, 8.28 (worst of the three) | |
+| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | | 0.777 (worst) | |
+| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.405 | | 0.368 |
+| latch_decision, latch_energy (project) | at -40, 27 and 85 C | <= 3 ns, <= 100 fJ | sch | worst 2.24 ns (ss, -40 C), 88.6 fJ (ff, 85 C) | | |
+| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.20 | 11.84 | 12.27 |
+| kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | **1.217** | **1.028** | **1.391** |
+| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-4.26** (ss, 1.98 V) | | |
+| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+6.97** (ff, 1.62 V) | | |
 | clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | **1.77** |
 
-The tyrwin configuration ends SIGNOFF OPEN: 40 of its 44 spec items pass and the four in bold stand in
+The tyrwin configuration ends SIGNOFF OPEN: 41 of its 45 spec items pass and the four in bold stand in
 `signoff/pending` with their attempts. Its three planted faults (latch 7's inputs swapped, caught by
 function_tt; the ladder's top half unit mislabelled, caught by array_crossing; a wrong index in the encoder's
 majority of three, caught by logic_bench) are caught. `signoff run signoff/tyrwin_array.toml` ends SIGNOFF
-PASS: DRC (KLayout's deck and Magic's full rules), LVS, extraction (16,555 um2, 676.5 fF of wiring), the
-array's DNL row (0.068, 0.052 and 0.101 LSB in its own bench) and the planted layout fault. The block rows
-not listed here (sampler tau, latch, strobe delay) are in the datasheet.
+PASS: DRC (KLayout's deck and Magic's full rules), LVS, extraction, the array's DNL row and the planted layout
+fault (the termination drawn uncrossed, caught by LVS). The redrawn array (D A B B A D input rows, shielded
+output lines, folded termination, n-well ring, metal 4 and 5 fill block) measures 193.4 x 141.2 um.
+
+The chain row was also run once over 200 samples at tt outside CI (`make chain-200`): mean plus three sigma
+0.446 LSB, and the figure of each of the six blocks of 30 samples lies between 0.405 and 0.493 LSB (median
+0.433), so one 30-sample run scatters by about +-0.045 LSB.
 
 The real-number model (model/tyrwin_model.sv) takes its transitions from the array's DC sweep, its pedestal
 from a sampler deck and its wake-up time from the start-up deck, all at the corner it runs at. The model
@@ -164,25 +173,29 @@ runs the front end on its own strobe and finds each of the fifteen transitions t
 search over VIN, one conversion of each transition in a run, each after a step of half the window. It prints
 their largest difference from the DC crossings of the same array (row kick_settling).
 
-CPU seconds of each bench run in the CI run of commit 5345d04 (ngspice's analysis time, from `tclsh
-scripts/cpu_times.tcl`; the command benches print their own). The whole run took 44 minutes on 8 cores, of
-which the tyrwin configuration's spec check took 38 and its faults 6.
+CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit bb3bb47 (ngspice's analysis time,
+from `tclsh scripts/cpu_times.tcl`; the command benches print their own). The whole run took 68 minutes and
+16,964 CPU-s on 8 cores, of which the tyrwin configuration's spec check took 62 minutes and its faults 5; a
+200-sample chain run at low priority and another bench shared the machine for most of it.
 
 | Bench | What it runs | tt | ss | ff |
 |---|---|---|---|---|
-| ramp | 140 steps of 2 mV after 11 wake cycles, encoder in Icarus | 1209 | 1226 | 1232 |
-| sine | 100 conversions of 6.5 MHz after 11 wake cycles, encoder in Icarus | 1170 | 1024 | 994 |
-| wakeup | 0.908 V, 62 cycles with a PD pulse | 746 | 754 | 741 |
-| model | array sweep, sampler, start-up and a 140-step ramp to the SR outputs | 693 | 684 | 676 |
-| func | 42 samples, 16 mid-code levels twice | 613 | 610 | 609 |
-| power | the sine, 40 cycles, average of the last 30 | 598 | | |
-| powerdown | PD high, 10 cycles | | | 78 |
-| clkgen | strobe and phase timing, power-down current | 63 | 74 | 64 |
-| sampler | five levels, a step, three small steps; twelve runs over corners and supplies | 59 to 65 a run | | |
-| array | DC sweep of ladder and array | 34 | 40 | 31 |
-| offset | sweep and fifteen latch searches, 30 mismatch samples at tt and at ff | 639 for all 60 | | |
-| latch, startup, bias_loop | | 3, 4, < 1 | 3, 4, < 1 | 3, 4, < 1 |
-| flow | the stock OpenROAD flow on the encoder, NUM_CORES = 2 | about 150 CPU-s by `make flow` alone; not timed in the CI run | | |
+| ramp | 140 steps of 2 mV after 11 wake cycles, encoder in Icarus | 1404 | 1375 | 1312 |
+| sine | 100 conversions of 6.5 MHz after 11 wake cycles, encoder in Icarus | 1377 | 1212 | 1171 |
+| wakeup | 0.908 V, 62 cycles with a PD pulse | 990 | 1032 | 981 |
+| func | 42 samples, 16 mid-code levels twice | 723 | 772 | 744 |
+| power | the sine, 40 cycles, average of the last 30 | 742 | | |
+| model | array sweep, sampler, start-up and a 140-step ramp to the SR outputs | 642 | 632 | 633 |
+| kick | array sweep and five or six transients of fifteen conversions, extracted array | 524 | 520 | 516 |
+| powerdown | PD high, 10 cycles | | | 90 |
+| clkgen | strobe and phase timing, power-down current | 45 | 46 | 38 |
+| sampler | five levels, a step, three small steps; twelve runs over corners and supplies | 61 to 84 a run | | |
+| array | DC sweep of ladder and array | 73 | 73 | 63 |
+| offset | sweep and fifteen latch searches on the clock generator's strobe, 30 samples at tt and at ff | 1244 for all 60 | | |
+| latch | at -40, 27 and 85 C | 57 to 67 | 64 to 81 | 49 to 59 |
+| latch_offset | 30 samples at each corner | 272 for all 90 | | |
+| startup, bias_loop | | 6, < 1 | 5, < 1 | 4, < 1 |
+| flow | the stock OpenROAD flow on the encoder, NUM_CORES = 2 | not timed in the CI run (about 150 CPU-s by `make flow` alone) | | |
 
 The sampler bench's 5 ps step went to 20 ps in this change, which reads every pedestal within 0.06 mV of the
 finer step in a third of the time.

@@ -28,7 +28,8 @@ encoder's registers are cleared while it is high.
 
 ![The drawn preamplifier array](array_layout.png)
 
-The array occupies 16,555 um2 and adds 676.5 fF of wiring (extracted with capacitance only).
+The array occupies 27,583 um2 (193.4 x 141.2 um) and adds 1,144.6 fF of wiring (extracted with capacitance
+only).
 
 ## Ports
 
@@ -63,7 +64,7 @@ and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 |---|---|---|---|
 | Sampling instant | CLK rising edge | | |
 | Strobe STB after the CLK edge | 3.36 ns | 4.74 ns | 2.64 ns |
-| Latch and SR decision after STB, 1 mV at the latch | 0.77 ns | 1.64 ns | 0.56 ns |
+| Latch and SR decision after STB, 1 mV at the latch | 0.87 ns | 2.24 ns | 0.59 ns |
 | D and READY | registered on the next rising edge | | |
 | Latency | one cycle: the sample of edge n is on D after edge n+1 | | |
 
@@ -72,41 +73,39 @@ netlist has 8.12 ns of setup slack and 0.18 ns of hold slack with these inputs a
 and a 5 % derate (flow bench).
 
 VIN may change at any time in the track phase. A step during hold reaches VH through the pfet's well and the
-switch overlap capacitance: 9.2 % of the step appears on VH (sampler bench, feedthrough_pct, 9.1 to 9.3 % over
-the corners). A decision moves by about 0.09 times the input slope times the time from the sampling edge to the
-decision. To keep that under a quarter LSB (4 mV) at ss, where the decision comes 6.4 ns after the edge (4.74 ns
-of strobe delay and 1.64 ns in the latch), the input must change by less than 7 mV/ns in hold, which a buck
+switch overlap capacitance: 8.0 % of the step appears on VH (sampler bench, feedthrough_pct, 7.9 to 8.1 % over
+the corners). A decision moves by about 0.08 times the input slope times the time from the sampling edge to the
+decision. To keep that under a quarter LSB (4 mV) at ss, where the decision comes 7.0 ns after the edge (4.74 ns
+of strobe delay and 2.24 ns in the latch at -40 C), the input must change by less than 7 mV/ns in hold, which a buck
 converter's output meets by a wide margin. The sine_margin row counts this effect with the pedestal and the
 track lag.
 
 ## Power-down and wake-up
 
 While PD is high, D and READY are 0, the thermometer is cleared and the clock generator stops every internal
-clock. When PD falls, the bias settles within about 40 ns, the first valid code is on D a few cycles later,
+clock. When PD falls, the bias settles within about 50 ns, the first valid code is on D a few cycles later,
 and READY rises on the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the
 count in the same way.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The figures are from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run
-signoff/tyrwin.toml`), with the array extracted, every other block its schematic and the encoder as transistors.
+The figures are from the clean-clone `.ci/run` of commit bb3bb47 (`signoff run signoff/tyrwin.toml`), with the
+array extracted, every other block its schematic and the encoder as transistors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 3 | 3 | 3 |
+| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 3 | 4 | 3 |
 | Edge from which READY is high | 10 | 10 | 10 |
-| Cycles after a one-period PD pulse in conversion | 3 | 3 | 2 |
+| Cycles after a one-period PD pulse in conversion | 3 | 2 | 3 |
 | Edge after that pulse from which READY is high | 10 | 10 | 10 |
-| Bias within 2 % of its final current after PD falls (limit 100 ns) | 39.1 ns | 41.3 ns | 36.5 ns |
+| Bias within 2 % of its final current after PD falls (limit 100 ns) | 42.1 ns | 49.4 ns | 36.8 ns |
 
 The picture is the wake-up bench at tt of that run (`make datasheet-plots`, scripts/plot_wakeup.tcl). The code
-shows the latches' first decisions before the bias has settled (code 7 on edge 2), then 8 from edge 3 on. The
-spike at 50 ns is the change from 7 to 8 (0111 to 1000) drawn through the outputs' edges.
+shows the latches' first decisions before the bias has settled (code 15 on edge 2), then 8 from edge 3 on.
 
 ## Electrical characteristics
 
-Every figure is from the CI run of commit 5345d04 (`make check` in a clean clone, `signoff run
-signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
+Every figure is from the clean-clone `.ci/run` of commit bb3bb47 (`signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
 schematic with estimated wire loads; "sch" means the schematic throughout. The func, wakeup, power and powerdown
 benches simulate the encoder as transistors, and the sine and ramp benches take the same gates in Icarus. A
 figure in bold misses its limit and is listed under open items.
@@ -119,34 +118,36 @@ figure in bold misses its limit and is listed under open items.
 | DNL, worst | 2 mV ramp, step quantisation included | 0.125 LSB | 0.125 LSB | 0.125 LSB | 0.5 LSB | ext |
 | INL, worst | 2 mV ramp | 0.063 LSB | 0.063 LSB | 0.063 LSB | | ext |
 | Largest code error | 6.5 MHz full-window sine, 100 conversions | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ext |
-| VH at the strobe less VIN at its edge | the same sine | 1.82 mV | 3.20 mV | 3.68 mV | 10 mV | ext |
-| Largest crossing error | DC sweep of ladder and array, no mismatch | 0.82 mV | 1.34 mV | 1.45 mV | 2 mV | ext |
-| Smallest array gain | at the fifteen crossings | 6.35 | 7.40 | 5.30 | 4 | ext |
-| Crossing offset sigma | 30 fixed-seed samples, each crossing | 0.85 to 1.67 mV | | | 4 mV (stretch 2.5) | sch |
-| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | **0.749 LSB** | | **1.031 LSB** | 0.5 LSB | sch |
-| Pedestal at 0.772 V | at the corner's own supply | -0.46 mV | +1.25 mV | -2.32 mV | 2.5 mV | ext |
-| Pedestal at 1.028 V | at the corner's own supply | +0.31 mV | **-2.78 mV** | +2.12 mV | 2.5 mV | ext |
-| Track time constant | 500 Ohm source | 0.658 ns | 0.799 ns | 0.632 ns | 0.8 ns | ext |
-| Hold feedthrough | VIN step in hold | 9.2 % | 9.1 % | 9.3 % | | ext |
+| VH at the strobe less VIN at its edge | the same sine | 2.65 mV | 3.09 mV | 3.88 mV | 10 mV | ext |
+| Largest crossing error | DC sweep of ladder and array, no mismatch | 0.80 mV | 1.53 mV | 1.18 mV | 2 mV | ext |
+| Smallest array gain | at the fifteen crossings | 9.08 | 8.28 | 9.54 | 4 | ext |
+| Crossing offset sigma | 30 fixed-seed samples, each crossing | 1.22 to 2.03 mV | | | 4 mV (stretch 2.5) | sch |
+| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.405 LSB | | 0.368 LSB | 0.5 LSB | sch |
+| Transition against DC crossing, in held VH | kick and settling after half-window steps | **1.217 mV** | **1.028 mV** | **1.391 mV** | 1 mV | ext |
+| Pedestal at 0.772 V | at the corner's own supply | -0.45 mV | +1.26 mV | -2.26 mV | 2.5 mV | ext |
+| Pedestal at 1.028 V | at the corner's own supply | +0.40 mV | **-2.62 mV** | +2.09 mV | 2.5 mV | ext |
+| Track time constant | 500 Ohm source | 0.695 ns | 0.777 ns | 0.731 ns | 0.8 ns | ext |
+| Hold feedthrough | VIN step in hold | 8.0 % | 8.1 % | 7.9 % | | ext |
 | Strobe delay | after CLK rise | 3.36 ns | 4.74 ns | 2.64 ns | 2 to 5.5 ns | sch |
-| Latch decision | 1 mV, after STB | 0.77 ns | 1.64 ns | 0.56 ns | 3 ns | sch |
-| Latch energy | one conversion | 70.7 fJ | 51.7 fJ | 97.1 fJ | 100 fJ | sch |
-| Latch offset sigma | 30 samples | 12.6 mV | | | 15 mV | sch |
-| Power | VDD, REFH and REFL at 50 MS/s | 1.104 mW | | | 2.0 mW | ext |
+| Latch decision | 1 mV, after STB, at -40, 27 and 85 C | 0.87 to 0.89 ns | 1.65 to 2.24 ns | 0.55 to 0.59 ns | 3 ns | sch |
+| Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 60.3 to 66.9 fJ | 45.8 to 50.1 fJ | 79.5 to 88.6 fJ | 100 fJ | sch |
+| Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.2 mV | 11.8 mV | 12.3 mV | 15 mV | sch |
+| Power | VDD, REFH and REFL at 50 MS/s | 0.877 mW | | | 2.0 mW | ext |
 | Power-down current | PD high, CLK running, 85 C | | | 1.93 uA | 5 uA | ext |
 | Clock generator current in power-down | the same | | | **1.77 uA** | 1 uA budget | sch |
-| Bias loop gain peak | with the eight tails | -5.81 dB | -6.10 dB | -5.53 dB | -2 dB | sch |
+| Bias loop gain peak | with the eight tails | -8.20 dB | -7.72 dB | -8.44 dB | -2 dB | sch |
 
-The power at tt splits into 1.088 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
-are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.24 mV (ss, 1.98 V) and +11.43 mV (ff,
-1.62 V); see open items.
+The power at tt splits into 0.861 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
+are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.26 mV (ss, 1.98 V) and +6.97 mV (ff,
+1.62 V); see open items. Over 200 samples at tt (`make chain-200`, outside CI) the chain DNL reads 0.446 LSB at
+the mean plus three sigma, and blocks of 30 samples give 0.405 to 0.493 LSB.
 
 ## Transfer curve
 
 ![Transfer curve, DNL and INL from the ramp at tt](ramp_tt.png)
 
 The ramp bench steps VIN by 2 mV from 0.760 V, one conversion a step, and places each transition midway
-between the two steps either side of it. At tt the transitions lie at 787, 805, 821, 837, 853, 869, 885, 901,
+between the two steps either side of it. At tt the transitions lie at 787, 805, 821, 837, 851, 867, 883, 901,
 917, 933, 949, 963, 979, 995 and 1011 mV, against ideal levels of 788 to 1012 mV in 16 mV steps. Every DNL
 and INL figure is a whole number of 2 mV steps (0.125 LSB), and the worst DNL is one step at every corner. The
 plot is the ramp at tt of the CI run (scripts/plot_ramp.tcl).
@@ -199,13 +200,12 @@ simulations at that corner. The transitions are the fifteen crossings of VH in a
 the pedestal is VH at the strobe less VIN at five levels, and the wake-up time is the bias settling time. The
 bench then compares the model with its own transistor ramp of 2 mV steps through the SR outputs.
 
-In the CI run the model's fifteen transitions agree with its transistor ramp within 0.125 LSB at tt, 0 at ss
-and 0.125 LSB at ff (limit 0.3 LSB), one 2 mV step being the finest difference that the ramp can show. At ff
-the lowest four transistor transitions and transition 11 lie one step below the model's and transition 15 one
-step above. There the pedestal is largest at the window's ends, and the array has not quite followed it by the
-strobe, 2.64 ns after the edge. The bench's wake-up times are 39.1, 41.3 and
-36.5 ns, and its pedestals run from -0.47 to +0.34 mV at tt, +1.25 to -2.77 mV at ss and -2.35 to +2.16 mV at
-ff over the window. The bench takes about 680 CPU-s a corner, 610 s of it in the transistor ramp.
+In the clean-clone CI run of commit bb3bb47 the model's fifteen transitions agree with its transistor ramp
+within 0.125 LSB at tt, 0 at ss and 0.125 LSB at ff (limit 0.3 LSB), one 2 mV step being the finest difference
+that the ramp can show. At ff transitions 1 and 3 of the transistor ramp lie one step below the model's; that
+run does not show why. The bench's wake-up times are 42.1, 49.4 and 36.8 ns, and its pedestals at the corner's
+own supply run from -0.45 to +0.40 mV at tt, +1.26 to -2.62 mV at ss and -2.26 to +2.09 mV at ff over the
+window. The bench takes about 640 CPU-s a corner, most of it in the transistor ramp.
 
 A loop simulation instantiates the model with the parameter file of the corner it needs:
 
@@ -235,11 +235,15 @@ none is eased.
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| sampler_pedestal_high | +11.43 mV at ff and 1.62 V, -3.60 mV at ss and 1.98 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
-| sampler_pedestal_low | -4.24 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
-| chain_dnl | 0.749 LSB at tt, 1.031 LSB at ff | 0.5 LSB | the latch offset (12.6 mV sigma) refers to the input through array gains of 6.3 and 5.3; three latch attempts within 100 fJ failed |
+| kick_settling | 1.217, 1.028 and 1.391 mV at tt, ss and ff | 1 mV | the array outputs are still settling at the strobe after a half-window step (time constant near 1.5 ns); faster loads met it at tt and ss but put the track time constant over its row |
+| sampler_pedestal_high | +6.97 mV at ff and 1.62 V, -3.46 mV at ss and 1.98 V, -2.62 mV at ss and 1.62 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
+| sampler_pedestal_low | -4.26 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
 | clock_gate_powerdown | 1.77 uA at ff | 1 uA budget | the sampler switch drivers leak at 85 C; the converter's power-down row (1.93 uA against 5 uA) is met |
+
+At the crossing of fast transistors, 1.62 V and 85 C (outside CI), the track time constant reads 0.896 ns against
+0.8 ns, and the array's fill block covers metal 4 and 5 only; both stand in signoff/pending with their reasons.
 
 Everything else in the specification is built and met in the CI run: the main function at every corner, DNL,
 sine, wake-up, power, power-down current, offset, bias start-up and stability, the model's agreement, the
-logic bench and reset test, the encoder's routed timing with no violation, and the four planted faults.
+logic bench and reset test, the encoder's routed timing with no violation, the chain DNL over mismatch, the latch
+on its real load and strobe, and the four planted faults.
