@@ -66,12 +66,12 @@ extracted and every other block its schematic:
 | dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
 | offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 1.22 to 2.03 | | |
 | model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0 | 0.125 |
-| bias_startup | startup.settle_ns | <= 100 ns | sch | 36.8 | 49.4 | |
-| bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | | -7.72 | |
+| bias_startup | startup.settle_ns | <= 100 ns | sch | 42.1 | 49.4 | 36.8 |
+| bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | -8.20 | -7.72 | -8.44 |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0 | RTL in the model | 0, 0 | | |
 | flow_setup, flow_hold, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | routed encoder | 8.12, 0.18, 0 | | |
-| array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | | 1.53, 8.28 (worst of the three) | |
-| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | | 0.777 (worst) | |
+| array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | 0.80, 9.08 | 1.53, 8.28 | 1.18, 9.54 |
+| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.695 | 0.777 | 0.731 |
 | chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.405 | | 0.368 |
 | latch_decision, latch_energy (project) | at -40, 27 and 85 C | <= 3 ns, <= 100 fJ | sch | worst 2.24 ns (ss, -40 C), 88.6 fJ (ff, 85 C) | | |
 | latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.20 | 11.84 | 12.27 |
