@@ -1,4 +1,5 @@
 # Crossing by crossing terms of the chain mismatch, from the offset bench's sample logs
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval chain {}
 
@@ -7,9 +8,7 @@ proc chain::read_sample {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [deck::read_file $path]
     set sample {}
     foreach k {01 02 03 04 05 06 07 08 09 10 11 12 13 14 15} {
         foreach name {os share gain chain} {
