@@ -91,7 +91,7 @@ sim: setup all
 # block benches at the crossings of the ranges, outside CI, on the schematic
 # A missed row makes signoff sim exit 1, so the table is written first and the target then fails.
 CROSSINGS_JOBS ?= 2
-CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high,ff_rc_high_cold
 .PHONY: crossings
 crossings: all
 	@status=0; \
