@@ -25,10 +25,13 @@ cwvbn vbn 0 40f
 
 vvh vh 0 0.9
 
+* array on a supply of its own, which carries only the eight tails
+vdda vdda 0 {vdd}
+
 xarray vh t1 t2 t3 t4 t5 t6 t7 t8 vbn pdb
 + op_01 op_02 op_03 op_04 op_05 op_06 op_07 op_08 op_09 op_10 op_11 op_12 op_13 op_14 op_15
 + on_01 on_02 on_03 on_04 on_05 on_06 on_07 on_08 on_09 on_10 on_11 on_12 on_13 on_14 on_15
-+ vdd 0 tyrwin_array
++ vdda 0 tyrwin_array
 
 * one latch input on every output
 clp01 op_01 0 5f
@@ -63,7 +66,7 @@ clp15 op_15 0 5f
 cln15 on_15 0 5f
 
 .control
-save op_01 on_01 op_02 on_02 op_03 on_03 op_04 on_04 op_05 on_05 op_06 on_06 op_07 on_07 op_08 on_08 op_09 on_09 op_10 on_10 op_11 on_11 op_12 on_12 op_13 on_13 op_14 on_14 op_15 on_15
+save i(vdda) op_01 on_01 op_02 on_02 op_03 on_03 op_04 on_04 op_05 on_05 op_06 on_06 op_07 on_07 op_08 on_08 op_09 on_09 op_10 on_10 op_11 on_11 op_12 on_12 op_13 on_13 op_14 on_14 op_15 on_15
 * 1 mV steps: the outputs are straight within a step near each crossing, so the crossings
 * and gains read as at 0.25 mV, at a quarter of the time of the extracted array
 dc vvh 0.76 1.04 1m
@@ -104,6 +107,13 @@ end
 echo "err_max_mv = $&errmax"
 echo "gain_min = $&gainmin"
 echo "dnl_max_lsb = $&dnlmax"
+
+* mean tail current and output common mode at crossing 8
+meas dc idd08 find i(vdda) at=$&x08
+meas dc cm08 find v(op_08) at=$&x08
+let tail_ua = -idd08 / 8 * 1e6
+echo "tail_ua = $&tail_ua"
+echo "cm_v = $&cm08"
 rusage time
 .endc
 
