@@ -125,6 +125,13 @@ C {devices/lab_pin.sym} 1380 700 0 0 {name=l81 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 1420 730 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 700 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {reset side, next to VSS like M13} 1460 740 0 0 0.2 0.2 {}
-T {DP and DN have no precharge device. M4 and M5 charge them to a threshold below VDD,} -200 320 0 0 0.3 0.3 {}
-T {which saves part of their swing, and both start every cycle from VSS, so there is no memory.} -200 350 0 0 0.3 0.3 {}
-T {PDB clears Q only while SETB is high. The clock generator holds STB low in power-down.} -200 380 0 0 0.3 0.3 {}
+T {DP and DN have no precharge device. M4 and M5 charge them to a threshold below VDD, which saves} -200 320 0 0 0.3 0.3 {}
+T {part of their swing. That charge ends in subthreshold, so without M20 the last decision stays on} -200 350 0 0 0.3 0.3 {}
+T {DP - DN (24 mV at ss after a step of half the window) and pulls the next one its way.} -200 380 0 0 0.3 0.3 {}
+T {PDB clears Q only while SETB is high. The clock generator holds STB low in power-down.} -200 410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 670 0 0 {name=l90 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l91 sig_type=std_logic lab=STB}
+C {devices/lab_pin.sym} 1820 730 0 0 {name=l92 sig_type=std_logic lab=DP}
+C {devices/lab_pin.sym} 1820 700 0 0 {name=l93 sig_type=std_logic lab=VDD}
+T {equalizes DP and DN in reset, lvt so it conducts at 0.85 V, ss and -40 C} 1860 740 0 0 0.2 0.2 {}
