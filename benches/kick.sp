@@ -1,4 +1,4 @@
-* TYRWIN kick: front end on its own strobe, one conversion for each of the fifteen transitions
+* TYRWIN kick: front end on its own strobe, one conversion for each transition and a second side for 1, 8 and 15
 
 * measure/kick.tcl includes converter_cosim.inc (front end, encoder in Icarus, fixture) and writes the
 * input source, the stop time and the largest time step.

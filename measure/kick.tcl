@@ -7,14 +7,28 @@ namespace eval kick {
     # Each sample lies 7 or 8 LSB (112 or 128 mV) from the one before, so that every transition carries
     # the residue of a step of about half the window. The full-scale 6.5 MHz sine steps by up to 6.5 LSB.
     variable order {01 09 02 10 03 11 04 12 05 13 06 14 07 15 08}
+
+    # Slots of one run, {name transition}, where "-" marks a level that is sampled and not read.
+    # The warm-up sits 112 mV below transition 1, so 01_up and 08_up follow steps up of 112 mV and the
+    # present order then starts from 08_up's level as it did from the warm-up. 15_down follows 128 mV
+    # above 15, and the two full-scale slots follow a whole sample at 0 V and at VDD.
+    variable slots [concat {{01_up 01} {08_up 08}} [lmap code $order {list $code $code}] \
+        {{above -} {15_down 15} {zero -} {08_from_zero 08} {supply -} {08_from_supply 08}}]
+    variable sides {01 {01_up 01} 08 {08_up 08} 15 {15 15_down}}
+    variable full_scale {08_from_zero 08_from_supply}
+
+    # VH's fall is read over this time after the strobe's 10 % point
+    variable fall_window 0.3e-9
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# One trial for each slot from a transient's table: {vin vh decision}. Slot i is the sample of edge
-# FIRST + i and carries transition i of TRANSITIONS, whose Q gives the decision 1 ns before the next edge.
-# VH is read where the strobe after the edge passes 10 % of the supply, before the latches draw current,
-# so the held value carries the pedestal and the array's settling and none of the decision's kick.
+# One trial for each slot from a transient's table: {vin vh decision fall}. Slot i is the sample of edge
+# FIRST + i and carries transition i of TRANSITIONS, whose Q gives the decision 1 ns before the next edge;
+# a slot marked "-" gives no decision. VH is read where the strobe after the edge passes 10 % of the supply,
+# before the latches draw current, so the held value carries the pedestal and the array's settling and none
+# of the decision's kick. The fall is VH's largest drop below that value within the fall window after it.
 proc kick::trials {table vdd first transitions} {
+    variable fall_window
     set count [llength $transitions]
     set times [adc::column $table time]
     set edges [adc::rising_edges $times [adc::column $table v(clk)] [expr {$vdd / 2.0}]]
@@ -33,15 +47,36 @@ proc kick::trials {table vdd first transitions} {
         if {$strobe eq ""} {
             error [format "no strobe after the edge at %.3f ns" [expr {$edge * 1e9}]]
         }
-        set name q[lindex $transitions $i]
-        set read_time [expr {$next - 1e-9}]
-        set decision [adc::bit [adc::value_at $times [adc::column $table v($name)] $read_time] $vdd]
-        if {$decision eq "x"} {
-            error [format "%s is between levels at %.3f ns" [string toupper $name] [expr {$read_time * 1e9}]]
+        set decision ""
+        if {[lindex $transitions $i] ne "-"} {
+            set name q[lindex $transitions $i]
+            set read_time [expr {$next - 1e-9}]
+            set decision [adc::bit [adc::value_at $times [adc::column $table v($name)] $read_time] $vdd]
+            if {$decision eq "x"} {
+                error [format "%s is between levels at %.3f ns" [string toupper $name] [expr {$read_time * 1e9}]]
+            }
         }
-        lappend trials [list [adc::value_at $times $input $edge] [adc::value_at $times $held $strobe] $decision]
+        lappend trials [list [adc::value_at $times $input $edge] [adc::value_at $times $held $strobe] $decision \
+            [fall $times $held $strobe $fall_window]]
     }
     return $trials
+}
+
+# Largest drop of a signal below its value at START within LENGTH after it, from the record's own points
+# and the window's interpolated end
+proc kick::fall {times values start length} {
+    set stop [expr {$start + $length}]
+    set reference [adc::value_at $times $values $start]
+    set lowest [expr {min($reference, [adc::value_at $times $values $stop])}]
+    foreach time $times value $values {
+        if {$time > $stop} {
+            break
+        }
+        if {$time > $start} {
+            set lowest [expr {min($lowest, $value)}]
+        }
+    }
+    return [expr {$reference - $lowest}]
 }
 
 # Bracket of one transition in held VH: {low high}, the highest VH that decided 0 and the lowest that
@@ -71,23 +106,42 @@ proc kick::update {bracket vh decision} {
     return [list $low $high]
 }
 
-# Next trial in held VH. The first is the DC crossing itself; the second goes to the side of the bracket
-# that the first leaves open, HALF away from the crossing; every later one halves the bracket.
-proc kick::target {crossing half bracket} {
+# Next trial in held VH. The first is CENTRE itself. While one side is open, the search halves the gap
+# to a bound SPAN beyond the centre as if the bound had been tried, and tries the bound itself only once
+# the gap is within RESOLUTION. A transition beyond the bound is then chased at 2, 4, 8 ... times SPAN
+# up to LIMIT, after which it fails. A closed bracket is halved.
+proc kick::target {centre bracket span resolution limit} {
     lassign $bracket low high
     if {$low eq "" && $high eq ""} {
-        return $crossing
+        return $centre
     }
-    if {$low eq ""} {
-        return [expr {$crossing - $half}]
+    if {$low ne "" && $high ne ""} {
+        return [expr {($low + $high) / 2.0}]
     }
     if {$high eq ""} {
-        return [expr {$crossing + $half}]
+        set sign 1.0
+        set reach [expr {$low - $centre}]
+    } else {
+        set sign -1.0
+        set reach [expr {$centre - $high}]
     }
-    return [expr {($low + $high) / 2.0}]
+
+    # bound beyond the last trial
+    if {$reach >= $limit - $resolution / 2.0} {
+        error [format "transition more than %.3f mV from the first trial" [expr {$limit * 1e3}]]
+    }
+    set bound $span
+    while {$bound <= $reach + $resolution / 2.0} {
+        set bound [expr {2.0 * $bound}]
+    }
+    set bound [expr {min($bound, $limit)}]
+
+    if {$reach < $span - $resolution / 2.0 && $bound - $reach > $resolution} {
+        set bound [expr {($reach + $bound) / 2.0}]
+    }
+    return [expr {$centre + $sign * $bound}]
 }
 
-# After the first two runs the bracket must hold the transition on both sides
 proc kick::check_bracket {bracket} {
     lassign $bracket low high
     if {$low eq ""} {
@@ -112,32 +166,59 @@ proc kick::transition {bracket} {
     return [expr {($low + $high) / 2.0}]
 }
 
+proc kick::check_numbers {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    foreach value $values {
+        if {![regexp $kick::number $value]} {
+            error "not a number: $value"
+        }
+    }
+}
+
 # Largest magnitude of a list of differences
 proc kick::worst {differences} {
-    if {[llength $differences] == 0} {
-        error "no differences"
-    }
+    check_numbers $differences
     set worst 0.0
     foreach difference $differences {
-        if {![regexp $kick::number $difference]} {
-            error "not a number: $difference"
-        }
         set worst [expr {max($worst, abs($difference))}]
     }
     return $worst
 }
 
+proc kick::mean {values} {
+    check_numbers $values
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Memory and fixed part of a transition reached from both sides: {memory fixed}. The memory is half of
+# UP less DOWN, so it is positive where the chain lags the step (high after a step up, low after a step
+# down), and the fixed part is their mean.
+proc kick::split {up down} {
+    check_numbers [list $up $down]
+    return [list [expr {($up - $down) / 2.0}] [expr {($up + $down) / 2.0}]]
+}
+
 # Input source of one run: slot i holds LEVELS(i) from 10.5 ns after the edge before its own, with a
-# 100 ps slope, and the warm-up holds the last slot's level, so that the first slot also follows a step.
-# The input moves in track, because a step of half the window in hold would couple about 10 mV into VH
-# while a near-balanced latch may still be deciding at ss. Times are written in the fixture's tedge and
-# tclk.
-proc kick::input_source {levels first} {
-    set previous [format %.7f [lindex $levels end]]
+# 100 ps slope, or from 5 ns before its own edge if i is in LATE. The warm-up holds WARMUP, so that the
+# first slot also follows a step. The input moves in track, because a step of half the window in hold
+# would couple about 10 mV into VH while a near-balanced latch may still be deciding at ss. Times are
+# written in the fixture's tedge and tclk.
+proc kick::input_source {warmup levels first {late {}}} {
+    set previous [format %.7f $warmup]
     set points [list 0 $previous]
     set i 0
     foreach level $levels {
-        set change "tedge+[expr {$first + $i - 1}]*tclk+10.5n"
+        if {$i in $late} {
+            set change "tedge+[expr {$first + $i}]*tclk-5n"
+        } else {
+            set change "tedge+[expr {$first + $i - 1}]*tclk+10.5n"
+        }
         set level [format %.7f $level]
         lappend points "{$change}" $previous "{$change+100p}" $level
         set previous $level
@@ -186,11 +267,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # The first conversion is the sample of edge 6, 125 ns after PD falls, which leaves the bias its
     # 100 ns of start-up. A 50 ps step reads every transition within 0.03 mV of a 25 ps step at tt. The
     # held VH itself moves by 0.5 mV between a 100 ps and a 25 ps step, which a search in held VH does
-    # not see.
+    # not see. The first run puts VIN at each DC crossing, and the held VH it gives, which carries the
+    # pedestal, is the centre of the search. Each slot has a span, a resolution and a limit. A span of
+    # 32 times the resolution less 12.5 % takes six runs and leaves the last trial room to miss its goal,
+    # since the pedestal moves by up to 3 % of a change in VIN. The full-scale slots read 5 mV and more
+    # at tt, so they get a wide span and a coarse resolution in the same six runs.
     set first 6
-    set half 1.5e-3
-    set resolution 0.25e-3
-    set max_runs 8
+    set search(half) {2.8e-3 0.1e-3 16e-3}
+    set search(full) {24e-3 0.8e-3 48e-3}
+    set max_runs 12
     set max_step 50e-12
 
     # DC crossings with VH forced
@@ -200,22 +285,56 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set log [read_file $dir/sweep.log]
     foreach k $codes {
         set crossing($k) [figure $log x$k]
-        set bracket($k) {{} {}}
-        set pedestal($k) 0.0
     }
 
-    # bisection across runs, the fifteen transitions side by side in each
+    # slots and their fixed levels
+    set names {}
+    set transitions {}
+    set late {}
+    set i 0
+    foreach slot $kick::slots {
+        lassign $slot name transition
+        lappend names $name
+        lappend transitions $transition
+        if {$transition ne "-"} {
+            set code($name) $transition
+            set bracket($name) {{} {}}
+            set pedestal($name) 0.0
+            set settings($name) $search(half)
+            set centre($name) $crossing($transition)
+        }
+        if {$name in $kick::full_scale} {
+            lappend late $i
+            set settings($name) $search(full)
+        }
+        incr i
+    }
+    set warmup [expr {$crossing(01) - 0.112}]
+    set fixed(above) [expr {$crossing(15) + 0.128}]
+    set fixed(zero) 0.0
+    set fixed(supply) $vdd
+    set searched [array names bracket]
+
+    # search across runs, every slot side by side in each
     set run 0
     while {1} {
         incr run
         set levels {}
-        foreach k $kick::order {
-            set goal [kick::target $crossing($k) $half $bracket($k)]
-            lappend levels [expr {$goal - $pedestal($k)}]
+        foreach name $names {
+            if {[info exists fixed($name)]} {
+                lappend levels $fixed($name)
+                continue
+            }
+            if {[catch {kick::target $centre($name) $bracket($name) {*}$settings($name)} goal]} {
+                fail [format "slot %s (DC crossing %.3f mV) after run %d: %s" $name \
+                    [expr {$crossing($code($name)) * 1e3}] [expr {$run - 1}] $goal]
+            }
+            lappend levels [expr {$goal - $pedestal($name)}]
         }
         set extra ".include $fixture\n"
-        append extra ".csparam stop={tedge+[expr {$first + 15}]*tclk+0.5n}\n.csparam max_step=$max_step\n"
-        append extra [kick::input_source $levels $first]
+        append extra ".csparam stop={tedge+[expr {$first + [llength $names]}]*tclk+0.5n}\n"
+        append extra ".csparam max_step=$max_step\n"
+        append extra [kick::input_source $warmup $levels $first $late]
         assemble $transient_template $dir/run$run.sp $extra
         file delete $dir/kick.txt
         set cpu(run$run) [kick::run $dir/run$run.sp]
@@ -226,11 +345,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         file rename -force $dir/kick.txt $dir/run$run.txt
 
         if {[catch {
-            set trials [kick::trials [adc::read_table $dir/run$run.txt] $vdd $first $kick::order]
-            foreach k $kick::order trial $trials {
-                lassign $trial vin vh decision
-                set pedestal($k) [expr {$vh - $vin}]
-                set bracket($k) [kick::update $bracket($k) $vh $decision]
+            set trials [kick::trials [adc::read_table $dir/run$run.txt] $vdd $first $transitions]
+            foreach name $names trial $trials {
+                lassign $trial vin vh decision fall($name)
+                if {$decision ne ""} {
+                    if {$run == 1} {
+                        set centre($name) $vh
+                    }
+                    set pedestal($name) [expr {$vh - $vin}]
+                    set bracket($name) [kick::update $bracket($name) $vh $decision]
+                }
             }
         } message]} {
             fail "run $run: $message"
@@ -238,39 +362,70 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         set widest 0.0
         set open 0
-        foreach k $codes {
-            if {$run >= 2 && [catch {kick::check_bracket $bracket($k)} message]} {
-                fail [format "transition %s (DC crossing %.3f mV, bracket +-%.3f mV): %s" $k \
-                    [expr {$crossing($k) * 1e3}] [expr {$half * 1e3}] $message]
-            }
-            set width [kick::width $bracket($k)]
+        set coarse 0
+        foreach name $searched {
+            set width [kick::width $bracket($name)]
             if {$width == Inf} {
                 incr open
-            } else {
+                continue
+            }
+            if {$width > [lindex $settings($name) 1]} {
+                incr coarse
+            }
+            if {$name ni $kick::full_scale} {
                 set widest [expr {max($widest, $width)}]
             }
         }
-        puts [format "run %d: %d brackets open, widest closed %.4f mV, %s CPU-s" $run $open \
-            [expr {$widest * 1e3}] $cpu(run$run)]
-        if {$open == 0 && $widest <= $resolution} {
+        puts [format "run %d: %d brackets open, %d wider than their resolution, widest half-window %.4f mV, %s CPU-s" \
+            $run $open $coarse [expr {$widest * 1e3}] $cpu(run$run)]
+        if {$open == 0 && $coarse == 0} {
             break
         }
         if {$run == $max_runs} {
-            fail [format "after %d runs the widest bracket is still %.4f mV" $run [expr {$widest * 1e3}]]
+            fail "after $run runs $open brackets are open and $coarse are wider than their resolution"
         }
     }
 
-    # figures
+    # transitions
     set differences {}
-    foreach k $codes {
-        set transition [kick::transition $bracket($k)]
-        set difference [expr {($transition - $crossing($k)) * 1e3}]
-        lappend differences $difference
-        puts [format "dc%s_mv = %.4f" $k [expr {$crossing($k) * 1e3}]]
-        puts [format "transition%s_mv = %.4f" $k [expr {$transition * 1e3}]]
-        puts [format "difference%s_mv = %.4f" $k $difference]
-        puts [format "pedestal%s_mv = %.4f" $k [expr {$pedestal($k) * 1e3}]]
+    foreach name $names {
+        if {![info exists code($name)]} {
+            continue
+        }
+        set k $code($name)
+        set transition [kick::transition $bracket($name)]
+        set difference($name) [expr {($transition - $crossing($k)) * 1e3}]
+        if {$name ni $kick::full_scale} {
+            lappend differences $difference($name)
+        }
+        if {$name eq $k} {
+            puts [format "dc%s_mv = %.4f" $k [expr {$crossing($k) * 1e3}]]
+        }
+        puts [format "transition%s_mv = %.4f" $name [expr {$transition * 1e3}]]
+        puts [format "difference%s_mv = %.4f" $name $difference($name)]
+        puts [format "pedestal%s_mv = %.4f" $name [expr {$pedestal($name) * 1e3}]]
     }
+
+    # split of 1, 8 and 15 and the full-scale steps
+    foreach {k side} $kick::sides {
+        lassign $side up down
+        lassign [kick::split $difference($up) $difference($down)] memory common
+        puts [format "up%s_mv = %.4f" $k $difference($up)]
+        puts [format "down%s_mv = %.4f" $k $difference($down)]
+        puts [format "memory%s_mv = %.4f" $k $memory]
+        puts [format "fixed%s_mv = %.4f" $k $common]
+    }
+    lassign $kick::full_scale from_zero from_supply
+    puts [format "fullscale_up_mv = %.4f" $difference($from_zero)]
+    puts [format "fullscale_up_bracket_mv = %.4f" [expr {[kick::width $bracket($from_zero)] * 1e3}]]
+    puts [format "fullscale_down_mv = %.4f" $difference($from_supply)]
+    puts [format "fullscale_down_bracket_mv = %.4f" [expr {[kick::width $bracket($from_supply)] * 1e3}]]
+
+    # VH's fall at the strobe over the read slots of the last run
+    set falls [lmap name $searched {expr {$fall($name) * 1e3}}]
+    puts [format "vh_strobe_fall_mv = %.4f" [kick::worst $falls]]
+    puts [format "vh_strobe_fall_mean_mv = %.4f" [kick::mean $falls]]
+
     puts [format "error_max_mv = %.4f" [kick::worst $differences]]
     puts "runs = $run"
     set total 0.0

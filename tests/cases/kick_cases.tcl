@@ -6,8 +6,9 @@ set vdd 1.8
 
 # Times in ps. Four sampling edges 20 ns apart from 10 ns, and a fifth that ends the last slot. Slot i is the sample
 # of edge i + 1 and carries transition i + 1. VH tracks VIN while CLK is low, holds VIN plus the slot's
-# pedestal from the edge, and dips 9 mV from 3.38 ns, between the strobe's 10 % and 50 % points, so a
-# reading at the strobe's middle or later is wrong. Q of a slot's transition shows its decision from
+# pedestal from the edge, and dips by the slot's dip from 3.38 ns, between the strobe's 10 % and 50 %
+# points, so a reading at the strobe's middle or later is wrong. From 4.4 ns, past the 0.3 ns window
+# that follows the strobe's 10 % point at 3.36 ns, it dips 20 mV more, so a longer window is wrong too. Q of a slot's transition shows its decision from
 # 4.5 ns after the edge until 4.5 ns after the next edge and the opposite at every other time, so a
 # reading at the wrong edge or from the wrong Q is wrong too.
 proc table {slots {options {}}} {
@@ -25,7 +26,7 @@ proc table {slots {options {}}} {
 
     set times {}
     foreach edge $edges {
-        foreach offset {-50 50 3350 3380 3420 3450 4400 4500 5000 8000 8100 9950 10050 11000} {
+        foreach offset {-50 50 3350 3380 3420 3450 3700 4400 4500 5000 8000 8100 9950 10050 11000} {
             lappend times [expr {$edge + $offset}]
         }
     }
@@ -62,10 +63,13 @@ proc table {slots {options {}}} {
         }
         set slot [expr {$n - 1}]
         if {$slot >= 0 && $slot < $count && $phase < 10050} {
-            lassign [lindex $slots $slot] level pedestal
+            lassign [lindex $slots $slot] level pedestal decision dip
             set vh [expr {$level + $pedestal * 1e-3}]
             if {$phase >= 3420 && $phase < 5000} {
-                set vh [expr {$vh - 9e-3}]
+                set vh [expr {$vh - $dip * 1e-3}]
+            }
+            if {$phase >= 4400 && $phase < 5000} {
+                set vh [expr {$vh - 20e-3}]
             }
         } else {
             set vh $vin
@@ -94,8 +98,8 @@ proc write_file {name text} {
     close $handle
 }
 
-# slots: {vin pedestal_mv decision}
-set known {{0.800 0.5 1} {0.820 -0.3 1} {0.840 0.1 0}}
+# slots: {vin pedestal_mv decision dip_mv}
+set known {{0.800 0.5 1 9} {0.820 -0.3 1 4} {0.840 0.1 0 6.5}}
 write_file kick_known.tab [table $known]
 write_file kick_no_strobe.tab [table $known {no_strobe 2}]
 write_file kick_between.tab [table $known {between 3}]
