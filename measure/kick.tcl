@@ -268,13 +268,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # 100 ns of start-up. A 50 ps step reads every transition within 0.03 mV of a 25 ps step at tt. The
     # held VH itself moves by 0.5 mV between a 100 ps and a 25 ps step, which a search in held VH does
     # not see. The first run puts VIN at each DC crossing, and the held VH it gives, which carries the
-    # pedestal, is the centre of the search. Each slot has a span, a resolution and a limit. A span of
-    # 32 times the resolution less 12.5 % takes six runs and leaves the last trial room to miss its goal,
-    # since the pedestal moves by up to 3 % of a change in VIN. The full-scale slots read 5 mV and more
-    # at tt, so they get a wide span and a coarse resolution in the same six runs.
+    # pedestal, is the centre of the search. Each slot has a span, a resolution and a limit. With a span
+    # of 24 times the resolution the search takes six runs, and the last trial has 25 uV on each side to
+    # miss its goal (up to 20 uV at tt, where a span of 28 times took a seventh run). The full-scale
+    # slots read 2 to 8 mV at tt, so they get a wide span and a coarse resolution in the same six runs.
     set first 6
-    set search(half) {2.8e-3 0.1e-3 16e-3}
-    set search(full) {24e-3 0.8e-3 48e-3}
+    set search(half) {2.4e-3 0.1e-3 16e-3}
+    set search(full) {24e-3 1e-3 48e-3}
     set max_runs 12
     set max_step 50e-12
 

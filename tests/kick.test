@@ -9,10 +9,10 @@ proc case {name} {
     file join $::cases $name
 }
 
-# Search with the bench's half-window settings (2.8 mV span, 0.1 mV resolution, 16 mV limit) unless
+# Search with the bench's half-window settings (2.4 mV span, 0.1 mV resolution, 16 mV limit) unless
 # told, against an ideal comparator at TRANSITION, until the bracket is within the resolution:
 # {trials bracket}
-proc search {crossing transition {settings {2.8e-3 0.1e-3 16e-3}}} {
+proc search {crossing transition {settings {2.4e-3 0.1e-3 16e-3}}} {
     set bracket {{} {}}
     set trials 0
     while {[kick::width $bracket] > [lindex $settings 1]} {
@@ -95,56 +95,56 @@ test kick-fall-outside {a window past the record's end fails} -body {
 
 # Search
 
-test kick-search-known {transition 0.3 mV above the crossing, found in six trials} -body {
-    lassign [search 0.9 0.9003] trials bracket
+test kick-search-known {transition 0.32 mV above the crossing, found in six trials} -body {
+    lassign [search 0.9 0.90032] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]] \
         [format %.5f [expr {([kick::transition $bracket] - 0.9) * 1e3}]]
-} -result {6 262.5 350.0 0.30625}
+} -result {6 300.0 375.0 0.33750}
 
-test kick-search-below {transition 0.3 mV below the crossing gives the opposite sign} -body {
-    lassign [search 0.9 0.8997] trials bracket
+test kick-search-below {transition 0.32 mV below the crossing gives the opposite sign} -body {
+    lassign [search 0.9 0.89968] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]] \
         [format %.5f [expr {([kick::transition $bracket] - 0.9) * 1e3}]]
-} -result {6 -350.0 -262.5 -0.30625}
+} -result {6 -375.0 -300.0 -0.33750}
 
 test kick-search-outer {a transition in the cell next to the span's bound takes the bound as a seventh trial} -body {
-    lassign [search 0.9 0.90275] trials bracket
+    lassign [search 0.9 0.90235] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]]
-} -result {7 2712.5 2800.0}
+} -result {7 2325.0 2400.0}
 
 test kick-search-beyond {a transition 4 mV below, past the span, is chased to twice the span and halved} -body {
     lassign [search 0.9 0.896] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]]
-} -result {13 -4025.0 -3937.5}
+} -result {13 -4050.0 -3975.0}
 
-test kick-search-far {a transition 10 mV above is chased to 4 times the span and found within the limit} -body {
-    lassign [search 0.9 0.910] trials bracket
+test kick-search-far {a transition 6 mV above is chased to 4 times the span and found within the limit} -body {
+    lassign [search 0.9 0.90602] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]]
-} -result {15 9975.0 10062.5}
+} -result {15 6000.0 6075.0}
 
 test kick-search-limit {a transition past the limit fails} -body {
     search 0.9 0.920
 } -returnCodes error -result {transition more than 16.000 mV from the first trial}
 
 test kick-search-full-scale {the full-scale settings find a transition 6.3 mV below in six trials} -body {
-    lassign [search 0.9 0.8937 {24e-3 0.8e-3 48e-3}] trials bracket
+    lassign [search 0.9 0.8937 {24e-3 1e-3 48e-3}] trials bracket
     list $trials {*}[microvolts [lmap value $bracket {expr {$value - 0.9}}]]
 } -result {6 -6750.0 -6000.0}
 
 test kick-target-order {the crossing, the middle of the span on the open side, then the middle of the bracket} -body {
     microvolts [list \
-        [expr {[kick::target 0.9 {{} {}} 2.8e-3 0.1e-3 16e-3] - 0.9}] \
-        [expr {[kick::target 0.9 {0.9 {}} 2.8e-3 0.1e-3 16e-3] - 0.9}] \
-        [expr {[kick::target 0.9 {{} 0.9} 2.8e-3 0.1e-3 16e-3] - 0.9}] \
-        [expr {[kick::target 0.9 {0.8995 0.9007} 2.8e-3 0.1e-3 16e-3] - 0.9}]]
-} -result {0.0 1400.0 -1400.0 100.0}
+        [expr {[kick::target 0.9 {{} {}} 2.4e-3 0.1e-3 16e-3] - 0.9}] \
+        [expr {[kick::target 0.9 {0.9 {}} 2.4e-3 0.1e-3 16e-3] - 0.9}] \
+        [expr {[kick::target 0.9 {{} 0.9} 2.4e-3 0.1e-3 16e-3] - 0.9}] \
+        [expr {[kick::target 0.9 {0.8995 0.9007} 2.4e-3 0.1e-3 16e-3] - 0.9}]]
+} -result {0.0 1200.0 -1200.0 100.0}
 
 test kick-target-bound {the bound is tried once the gap to it is within the resolution, then twice the span} -body {
     microvolts [list \
-        [expr {[kick::target 0.9 {0.90265 {}} 2.8e-3 0.1e-3 16e-3] - 0.9}] \
-        [expr {[kick::target 0.9 {0.90271 {}} 2.8e-3 0.1e-3 16e-3] - 0.9}] \
-        [expr {[kick::target 0.9 {{} 0.89721} 2.8e-3 0.1e-3 16e-3] - 0.9}]]
-} -result {2725.0 2800.0 -5600.0}
+        [expr {[kick::target 0.9 {0.90225 {}} 2.4e-3 0.1e-3 16e-3] - 0.9}] \
+        [expr {[kick::target 0.9 {0.90231 {}} 2.4e-3 0.1e-3 16e-3] - 0.9}] \
+        [expr {[kick::target 0.9 {{} 0.89761} 2.4e-3 0.1e-3 16e-3] - 0.9}]]
+} -result {2325.0 2400.0 -4800.0}
 
 test kick-update-keeps-closest {a 0 lower than the bracket's 0 and a 1 higher than its 1 change nothing} -body {
     set bracket [kick::update {0.9001 0.9004} 0.9000 0]
