@@ -3,8 +3,9 @@
 vdd vdd 0 {vdd}
 
 * switch phases from the clock generator: CLK through 50 Ohm, 100 ps edges, rising at 10 ns of every
-* 20 ns cycle, so PHI is high for track from 0 to 10 ns
-vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
+* 20 ns cycle, so PHI is high for track from 0 to 10 ns. The clock stops low after 19 pulses, so the
+* sampler tracks from 380 ns on for the acquisition steps.
+vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n 19)
 rclk clk_src clk 50
 xclkgen clk 0 phi phib stb cke pdb vdd 0 tyrwin_clkgen
 cwphi phi 0 8f
@@ -15,14 +16,16 @@ cpdb pdb 0 140f
 
 * input through 500 Ohm. Two cycles at each of five levels, a full-window step, then
 * three 16 mV steps 2 ns into track for the time constant, and a 64 mV step 2 ns into
-* the last hold for the feedthrough
+* the last hold for the feedthrough. In the long track that follows, 0 V and VDD are each
+* held for 20 ns and then step to 0.900 V, which is held for 60 ns.
 vin vin_src 0 pwl(
 + 0 0.772 40.5n 0.772 40.55n 0.836 80.5n 0.836 80.55n 0.900
 + 120.5n 0.900 120.55n 0.964 160.5n 0.964 160.55n 1.028
 + 200.5n 1.028 200.55n 0.772 240.5n 0.772 240.55n 1.028
 + 260.5n 1.028 260.55n 0.780 282n 0.780 282.05n 0.796
 + 300.5n 0.796 300.55n 0.892 322n 0.892 322.05n 0.908
-+ 340.5n 0.908 340.55n 1.004 362n 1.004 362.05n 1.020 372n 1.020 372.05n 0.956)
++ 340.5n 0.908 340.55n 1.004 362n 1.004 362.05n 1.020 372n 1.020 372.05n 0.956
++ 381n 0.956 381.05n 0 400n 0 400.05n 0.900 460n 0.900 460.05n {vdd} 480n {vdd} 480.05n 0.900)
 rin vin_src vin 500
 
 xsampler vin vh phi phib vdd 0 tyrwin_sampler
@@ -76,7 +79,7 @@ cln15 on_15 0 5f
 .control
 save vh vin phi
 * 20 ps steps read the pedestal within 0.06 mV of 5 ps steps, at a third of the time
-tran 20p 380n
+tran 20p 540n
 
 * pedestal, read 8 ns into the second hold at each level
 let levels = vector(5)
@@ -138,6 +141,24 @@ meas tran vinbefore find v(vin) at=371.5n
 meas tran vinafter find v(vin) at=379n
 let feedthrough = (vhafter - vhbefore) / (vinafter - vinbefore) * 100
 echo "feedthrough_pct = $&feedthrough"
+
+* acquisition: time from each step to 0.900 V until VH stays within 4 mV of its value 59.5 ns after
+* the step, the last crossing of that band
+meas tran settled_up find v(vh) at=459.5n
+let deviation_up = abs(v(vh) - settled_up)
+meas tran last_up when deviation_up=4m cross=last from=400n to=459.5n
+let acq_up = (last_up - 400n) * 1e9
+echo "acq_up_ns = $&acq_up"
+meas tran settled_down find v(vh) at=539.5n
+let deviation_down = abs(v(vh) - settled_down)
+meas tran last_down when deviation_down=4m cross=last from=480n to=539.5n
+let acq_down = (last_down - 480n) * 1e9
+echo "acq_down_ns = $&acq_down"
+if acq_up > acq_down
+  echo "acq_ns = $&acq_up"
+else
+  echo "acq_ns = $&acq_down"
+end
 rusage time
 .endc
 
