@@ -50,6 +50,14 @@ layout-png: doc/array_layout.png
 doc/array_layout.png: $(LAYOUT) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
+# each output's wiring in the extraction that signoff simulates, into doc/array_wiring.md
+EXTRACTED := $(BUILD)/extracted/tyrwin_array.spice
+.PHONY: array-wiring
+
+array-wiring: netlists layout
+	signoff extract signoff/tyrwin_array.toml tyrwin_array
+	$(TCLSH) scripts/array_wiring.tcl $(EXTRACTED) doc/array_wiring.md
+
 # Debian packages by the command that needs them; the EDA tools and the kit come with the machine image
 DEBIAN_TOOLS := tclsh:tcl gnuplot:gnuplot-nox
 IMAGE_TOOLS := ngspice xschem yosys iverilog vvp magic netgen klayout openroad signoff

@@ -175,12 +175,22 @@ set outer [expr {1.5 * $resistor_pitch}]
 set head 2.16
 
 # Output lines run P then N with a VSS shield between them and one on
-# each outer side. A pair's long lines sit 1.5 strip pitches from the unit
-# centre and the short lines of an averaging group one pitch from its own.
-set line_offset [expr {1.5 * $resistor_pitch}]
-set shield_offset 3.2
+# each outer side. A pair's long lines sit two strip pitches from the unit
+# centre, about 1.8 um clear of each shield, and the short lines of an
+# averaging group one pitch from its own. The outer shields can move out no
+# further than 4.5 um, or the termination risers lose their room beside the
+# end units.
+set line_offset [expr {2.0 * $resistor_pitch}]
+set shield_offset 4.5
 set group_offset $resistor_pitch
-set clamp_offset 0.8
+set pdb_offset 1.4
+
+# The N track runs below the P track, next to the VDD bus, with a VSS shield
+# between them. The shield sits 0.14 um nearer the P track, which makes up
+# for the VDD coupling of the N track, so both outputs carry the same
+# capacitance in the extraction.
+set track_gap 0.6
+set track_trim 0.14
 
 # input row D A B B A D, every diffusion the same gap from the next
 set device_gap 0.94
@@ -244,6 +254,7 @@ puts "termination: [expr {2 * $strips_side}] strips of $strip_l um in each resis
 set edge_bottom 0.0
 set well_bottom [expr {$edge_bottom + 1.2}]
 set ring_bottom [expr {$well_bottom + 2.0}]
+set pdb_y [expr {$ring_bottom + 1.4}]
 set vss_y [expr {$ring_bottom + 3.1}]
 set tail_y [expr {$ring_bottom + 2.3 + $tail_finger / 2.0}]
 set tail_top [expr {$tail_y + $tail_finger / 2.0}]
@@ -256,29 +267,29 @@ set switch_top [expr {$switch_y + $switch_finger / 2.0}]
 set switchtail_y [expr {$switch_y - $switch_finger / 2.0 + 0.6}]
 set switchcs_y [expr {$switch_top - 0.6}]
 lassign [barspan $switch_top] switchbar_bottom switchbar_top
-set pdb_y [expr {$switchbar_top + 0.61}]
-set pair_bottom [expr {$pdb_y + 1.0}]
+set pair_bottom [expr {$switchbar_top + 1.0}]
 set pair_y [expr {$pair_bottom + 0.39 + $pair_finger / 2.0}]
 set pair_top [expr {$pair_y + $pair_finger / 2.0}]
 set paircs_y [expr {$pair_y - $pair_finger / 2.0 + 0.7}]
-set outn_y [expr {$pair_top - 1.7}]
 set outp_y [expr {$pair_top - 0.7}]
+set collector_shield_y [expr {$pair_top - 1.8}]
+set outn_y [expr {$pair_top - 2.9}]
 lassign [barspan $pair_top] pairbar_bottom pairbar_top
 set tap_y [expr {$pair_top + 0.375}]
 set vh_y [expr {$pairbar_top + 1.1}]
-set clamp_bottom [expr {$vh_y + 0.6}]
-set clamp_top [expr {$clamp_bottom + $clamp_w}]
-# With only its top gate contact, the clamp's cell centre sits 0.155 um
-# above the centre of its diffusion.
-set clamp_y [expr {$clamp_bottom + $clamp_w / 2.0 + 0.155}]
-lassign [barspan $clamp_top] clampbar_bottom clampbar_top
+set clamp_bottoms [list [expr {$vh_y + 0.6}]]
+lassign [barspan [expr {$vh_y + 0.6 + $clamp_w}]] clampbar_bottom clampbar_top
+lappend clamp_bottoms [expr {$clampbar_top + 0.5}]
+lassign [barspan [expr {$clampbar_top + 0.5 + $clamp_w}]] clampbar_bottom clampbar_top
 set load_bottom [expr {$clampbar_top + 1.0}]
 set load_y [expr {$load_bottom + $load_l / 2.0 - 0.08 + $head}]
 set load_top [expr {$load_y + $load_l / 2.0 - 0.08 + $head}]
 set vdd_y [expr {$load_top - 1.05}]
-set trackp_y [expr {$load_top + 1.9}]
-set trackn_y [expr {$trackp_y + 1.0}]
-set average_bottom [expr {$trackn_y + 1.3}]
+set track_step [expr {0.2 + $track_gap + 0.15}]
+set trackn_y [expr {$load_top + 1.9}]
+set track_shield_y [expr {$trackn_y + $track_step + $track_trim}]
+set trackp_y [expr {$trackn_y + 2.0 * $track_step}]
+set average_bottom [expr {$trackp_y + 1.3}]
 set average_y [expr {$average_bottom + $average_l / 2.0 - 0.08 + $head}]
 set average_top [expr {$average_y + $average_l / 2.0 - 0.08 + $head}]
 set join_y [expr {$average_top - 1.4}]
@@ -377,6 +388,10 @@ for {set u 0} {$u < $units} {incr u} {
     set collector_right [expr {max([lindex $outn_x end], [lindex $outp_x end])}]
     hwire metal2 $collector_left $collector_right $outn_y
     hwire metal2 $collector_left $collector_right $outp_y
+    if {!$dummy} {
+        # VSS between them, tied to the outer shield lines
+        hwire metal2 $collector_left $collector_right $collector_shield_y 0.3
+    }
 
     # end dummies, every terminal on VSS through the next tap column
     # The outermost dummies reach the substrate ring, which has its own contacts.
@@ -413,25 +428,31 @@ for {set u 0} {$u < $units} {incr u} {
         }
         vwire metal1 $x $tailbar_top $vbn_y
         via1 $x $vbn_y
-        vwire metal1 $x $switchbar_top $pdb_y
-        via1 $x $pdb_y
+
+        # PDB rises from its bus beside the tap line.
+        set riser_x [expr {$x - $pdb_offset}]
+        set bar_y [expr {($switchbar_bottom + $switchbar_top) / 2.0}]
+        stack $riser_x $bar_y
+        vwire metal3 $riser_x $pdb_y [expr {$bar_y + 0.5}]
+        via2 $riser_x $pdb_y
+
+        # The tap drops on m3 through the unit centre, so it crosses both collectors alike.
         via1 $x $tap_y
-        hwire metal2 $x $gate_x $tap_y 0.36
-        via2 $gate_x $tap_y
-        vwire metal3 $gate_x [expr {$edge_bottom + 0.2}] $tap_y
-        edge_pin T$u metal3 bottom $gate_x 0 0.4
+        via2 $x $tap_y
+        vwire metal3 $x [expr {$edge_bottom + 0.2}] $tap_y
+        edge_pin T$u metal3 bottom $x 0 0.4
     }
 
-    # loads, P strip left of N, a dummy strip on each side tied to VDD
-    resistor u${u}_load $x $load_y $load_l 4
-    foreach xr [list [expr {$x - $outer}] [expr {$x + $outer}]] {
+    # loads, P and N strips apart, with dummy strips tied to VDD between and beside them
+    resistor u${u}_load $x $load_y $load_l 5
+    foreach xr [list [expr {$x - 2.0 * $resistor_pitch}] $x [expr {$x + 2.0 * $resistor_pitch}]] {
         vwire metal1 $xr [expr {$load_bottom + 1.0}] [expr {$load_top - 1.0}] 0.3
         via1 $xr $vdd_y
     }
     set xp [expr {$x - $line_offset}]
     set xn [expr {$x + $line_offset}]
     set y [expr {$load_bottom + 0.6}]
-    foreach strip [list [expr {$x - $inner}] [expr {$x + $inner}]] line [list $xp $xn] {
+    foreach strip [list [expr {$x - $resistor_pitch}] [expr {$x + $resistor_pitch}]] line [list $xp $xn] {
         via1 $strip $vdd_y
         via1 $strip $y
         hwire metal2 $strip $line $y
@@ -440,23 +461,25 @@ for {set u 0} {$u < $units} {incr u} {
     via2 $xp $outp_y
     via2 $xn $outn_y
 
-    # output clamp, mirrored about the unit centre
-    # Each device has its gate tied on m1 to its outer strip, which is on
-    # its own output, and its inner strip on the other output. The two rows
-    # cross the centre the same way.
+    # output clamp, one device above the other at the unit centre
+    # Both devices have their P strip on the left and their N strip on the
+    # right, so the two outputs reach them without crossing. The lower one
+    # has its gate tied to N and the upper one to P. Each device takes its
+    # gate's output at the top and the other output at the bottom.
     set half_step [expr {[finger_step $clamp_l 1] / 2.0}]
-    foreach direction {-1 1} name {clamp_p clamp_n} line [list $xp $xn] \
-        row [list [expr {$clamp_top - 0.13}] [expr {$clamp_bottom + 0.13}]] {
-        set xc [expr {$x + $direction * $clamp_offset}]
-        mos sky130_fd_pr__nfet_01v8 u${u}_$name $xc $clamp_y $clamp_w $clamp_l 1 0
-        set own [expr {$xc + $direction * $half_step}]
-        set other [expr {$x - $direction * ($clamp_offset - $half_step)}]
-        gatebar [expr {min($own, $xc)}] [expr {max($own, $xc)}] $clamp_top
-        rect metal1 [expr {$own - 0.115}] [expr {$clamp_top - 0.2}] [expr {$own + 0.115}] [expr {$clampbar_bottom + 0.1}]
-        via1 $own $row
-        via1 $other $row
-        hwire metal2 $line $other $row 0.26
-        via2 $line $row
+    foreach name {clamp_n clamp_p} bottom $clamp_bottoms direction {1 -1} {
+        set top [expr {$bottom + $clamp_w}]
+        # With only its top gate contact, the cell centre sits 0.155 um above the centre of its diffusion.
+        mos sky130_fd_pr__nfet_01v8 u${u}_$name $x [expr {$bottom + $clamp_w / 2.0 + 0.155}] $clamp_w $clamp_l 1 0
+        set own [expr {$x + $direction * $half_step}]
+        gatebar [expr {min($own, $x)}] [expr {max($own, $x)}] $top
+        rect metal1 [expr {$own - 0.115}] [expr {$top - 0.2}] [expr {$own + 0.115}] [expr {[lindex [barspan $top] 0] + 0.1}]
+        foreach strip [list [expr {$x - $half_step}] [expr {$x + $half_step}]] line [list $xp $xn] {
+            set row [expr {$strip == $own ? $top - 0.13 : $bottom + 0.13}]
+            via1 $strip $row
+            hwire metal2 $line $strip $row 0.26
+            via2 $line $row
+        }
     }
 
     # The P line starts at the N collector too, so each line crosses the
@@ -471,9 +494,11 @@ for {set u 0} {$u < $units} {incr u} {
         via2 $xn $trackn_y
         edge_pin [format O%02dP [expr {2 * $u - 1}]] metal3 top $xp 0 0.4
         edge_pin [format O%02dN [expr {2 * $u - 1}]] metal3 top $xn 0 0.4
-        foreach xs [list [expr {$x - $shield_offset}] $x [expr {$x + $shield_offset}]] {
-            shield $xs $pair_top
+        foreach xs [list [expr {$x - $shield_offset}] [expr {$x + $shield_offset}]] {
+            shield $xs $collector_shield_y
+            via2 $xs $collector_shield_y
         }
+        shield $x [expr {$tap_y + 0.7}]
     }
 }
 
@@ -503,6 +528,16 @@ for {set u 1} {$u < $units - 1} {incr u} {
     set x [unit_x $u]
     hwire metal2 [expr {$x - $pitch / 2.0 - $inner}] [expr {$x + $pitch / 2.0 - $outer}] $trackp_y
     hwire metal2 [expr {$x - $pitch / 2.0 + $outer}] [expr {$x + $pitch / 2.0 + $inner}] $trackn_y
+}
+
+# VSS shield between the tracks, tied to the ring and to every shield line it crosses
+hwire metal2 $ring_left $ring_right $track_shield_y 0.3
+via1 $ring_left $track_shield_y
+via1 $ring_right $track_shield_y
+for {set u 1} {$u < $units - 1} {incr u} {
+    foreach xs [list [expr {[unit_x $u] - $shield_offset}] [unit_x $u] [expr {[unit_x $u] + $shield_offset}]] {
+        via2 $xs $track_shield_y
+    }
 }
 
 # One series chain of termination strips from the strip at x, stepping
@@ -569,18 +604,19 @@ for {set u 0} {$u < $units - 1} {incr u} {
     via1 $x $vss_y
 }
 
-# buses across the array: VSS at both edges, VH alone on the right
+# buses across the array: VDD and VSS at both edges, VH alone on the right, PDB below the tails
 set bus_left [expr {$first - 1.5 * $pair_step - 1.0}]
 set bus_right [expr {$last + 1.0}]
 rect metal2 $edge_left [expr {$vss_y - 0.5}] $edge_right [expr {$vss_y + 0.5}]
 rect metal2 $edge_left [expr {$vbn_y - 0.2}] $bus_right [expr {$vbn_y + 0.2}]
 rect metal2 $edge_left [expr {$pdb_y - 0.2}] $bus_right [expr {$pdb_y + 0.2}]
 rect metal2 $bus_left [expr {$vh_y - 0.2}] $edge_right [expr {$vh_y + 0.2}]
-rect metal2 $edge_left [expr {$vdd_y - 0.7}] [expr {$well_right + 0.5}] [expr {$vdd_y + 0.7}]
+rect metal2 $edge_left [expr {$vdd_y - 0.7}] $edge_right [expr {$vdd_y + 0.7}]
 edge_pin VBN metal2 left 0 $vbn_y 0.4
 edge_pin PDB metal2 left 0 $pdb_y 0.4
 edge_pin VH metal2 right 0 $vh_y 0.4
 edge_pin VDD metal2 left 0 $vdd_y 1.4
+edge_pin VDD metal2 right 0 $vdd_y 1.4
 edge_pin VSS metal2 left 0 $vss_y 1.0
 edge_pin VSS metal2 right 0 $vss_y 1.0
 
@@ -622,7 +658,9 @@ via1 $ring_right $vss_y
 # Fill is kept off m4 and m5 over the whole array (the kit's FILLOBSM4 and
 # FILLOBSM5). The m1 to m3 fill blocks are left out on purpose. Magic reads
 # them back from the GDS as obstructions that fill every gap between wires,
-# and its extraction then loses most of the sidewall and fringe capacitance.
+# so its extraction loses most of the sidewall and fringe capacitance, and
+# its DRC then marks about 1,200 via enclosures that the kit's KLayout deck
+# finds clean.
 rect obsm4 $edge_left $edge_bottom $edge_right $edge_top
 rect obsm5 $edge_left $edge_bottom $edge_right $edge_top
 
