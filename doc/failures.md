@@ -52,14 +52,31 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   extraction read 360 fF of wiring instead of about 1,020 fF, because Magic reads those blocks back from the GDS
   as obstructions between the wires and computes no sidewall or fringe capacitance for them. The same read-back
   gave 1,018 false via1 enclosure marks. The array now blocks fill on metal 4 and 5 only.
+- **Fill block refused by DRC.** After the redraw we drew the kit's fill block on metal 1 to 5 again (Magic's
+  fillblock, GDS 62/24, 105/52, 107/24, 112/4 and 117/4) and gave signoff our own extraction of the .mag through
+  the `extracted` key. LVS and the extraction check passed (1,045 fF in our extraction, 405 fF in signoff's),
+  but Magic's DRC of the read-back GDS marked 1,366 via enclosures (1,158 via.5a, 168 via2.4a, 40 met2.5) that
+  the kit's KLayout deck finds clean. A diffusion and poly block (22/24, from obsactive in a subcell) does worse,
+  because the read-back paints it over the devices: LVS found no resistors and Magic gave 9,681 licon.7 marks.
+  The array keeps the block on metal 4 and 5.
 - **Uncrossed termination could not be drawn on one layer.** Crossed, the two termination links nest and never
   meet, but uncrossed they overlap, so the planted fault shorted them. The chain ends now rise on metal 3, and the
   fault only swaps the link rows.
 - **Outer shield against the termination riser.** With the outer shields at 3.51 um from the unit centre, the
-  last termination strip's metal 3 riser came within 0.3 um of unit 1's shield. The shields sit at 3.2 um.
+  last termination strip's metal 3 riser came within 0.3 um of unit 1's shield. The shields sat at 3.2 um
+  until the lines were spread, and now sit at 4.5 um, the farthest that leaves the riser 0.35 um clear.
 - **Dummy output lines cut at the clamp.** The clamp loop reused the variable that the dummy units later took as
   the top of their output lines, which then stopped at the clamp row (metal 3 spacing and width errors, and LVS
   split the dummies' outputs from their loads). The loop has its own variable.
+- **Clamp vias 0.12 um apart.** With the two clamp devices stacked at the unit centre, both via1s of a device
+  first sat at one height, and the metal 1 around them came 0.12 um apart (160 marks in Magic, 20 in KLayout).
+  Each device now takes its gate's output at the top of its diffusion and the other output at the bottom.
+- **P heavier than N after the shields went in.** The collectors and the tracks are each stacked, and the upper
+  collector sits next to the gate bars while the lower track sits next to the VDD bus. With P on top in both,
+  P carried 0.82 fF more than N. An earlier try with VSS shields below, between and above the tracks added
+  1.4 fF to each output, saved only 0.9 fF of coupling and still left P 0.70 fF heavier. The N track now runs
+  below the P track with one shield between them, 0.14 um nearer P, which leaves P and N within 0.03 fF of
+  each other.
 - **Termination strip 5 nm long.** On the 5 nm grid a strip came out 26.335 um and the extraction read 26.34 um.
   Strips are rounded to 10 nm, so the schematic's chain and the extraction carry the same length.
 
