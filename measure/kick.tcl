@@ -267,15 +267,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # The first conversion is the sample of edge 6, 125 ns after PD falls, which leaves the bias its
     # 100 ns of start-up. A 50 ps step reads every transition within 0.03 mV of a 25 ps step at tt. The
     # held VH itself moves by 0.5 mV between a 100 ps and a 25 ps step, which a search in held VH does
-    # not see. The first run puts VIN at each DC crossing, and the held VH it gives, which carries the
-    # pedestal, is the centre of the search. Each slot has a span, a resolution and a limit. With a span
-    # of 24 times the resolution the search takes six runs, and the last trial has 25 uV on each side to
-    # miss its goal (up to 20 uV at tt, where a span of 28 times took a seventh run). The full-scale
-    # slots read 2 to 8 mV at tt, so they get a wide span and a coarse resolution in the same six runs.
+    # not see. The first run puts VIN at each DC crossing and only learns the pedestal, which reaches
+    # 2 mV at ff and 4.5 mV at ss (15_down), so the search proper starts at the crossing in the second
+    # run. Each slot has a span, a resolution and a limit. With a span of 24 times the resolution the
+    # search takes six more runs, and the last trial has 25 uV on each side to miss its goal (up to
+    # 20 uV at tt). The full-scale slots read 2 to 8 mV at tt, so they get a wide span and a coarse
+    # resolution in the same runs.
     set first 6
     set search(half) {2.4e-3 0.1e-3 16e-3}
     set search(full) {24e-3 1e-3 48e-3}
-    set max_runs 12
+    set max_runs 13
     set max_step 50e-12
 
     # DC crossings with VH forced
@@ -301,7 +302,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set bracket($name) {{} {}}
             set pedestal($name) 0.0
             set settings($name) $search(half)
-            set centre($name) $crossing($transition)
         }
         if {$name in $kick::full_scale} {
             lappend late $i
@@ -325,7 +325,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 lappend levels $fixed($name)
                 continue
             }
-            if {[catch {kick::target $centre($name) $bracket($name) {*}$settings($name)} goal]} {
+            if {$run == 1} {
+                lappend levels $crossing($code($name))
+                continue
+            }
+            if {[catch {kick::target $crossing($code($name)) $bracket($name) {*}$settings($name)} goal]} {
                 fail [format "slot %s (DC crossing %.3f mV) after run %d: %s" $name \
                     [expr {$crossing($code($name)) * 1e3}] [expr {$run - 1}] $goal]
             }
@@ -349,11 +353,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             foreach name $names trial $trials {
                 lassign $trial vin vh decision fall($name)
                 if {$decision ne ""} {
-                    if {$run == 1} {
-                        set centre($name) $vh
-                    }
                     set pedestal($name) [expr {$vh - $vin}]
-                    set bracket($name) [kick::update $bracket($name) $vh $decision]
+                    if {$run > 1} {
+                        set bracket($name) [kick::update $bracket($name) $vh $decision]
+                    }
                 }
             }
         } message]} {
