@@ -169,9 +169,16 @@ Every block bench that needs VBN takes it from tyrwin_bias with PD low through 5
 sampler and model benches see the tails of 45, 32 and 61 uA that the bias gives at tt, ss and ff. The latch
 benches take STB from the clock generator with fifteen latches on it, and load Q with the encoder's first
 stage, one sky130_fd_sc_hd__buf_2 on each thermometer input, with its wire. The kick bench (measure/kick.tcl)
-runs the front end on its own strobe and finds each of the fifteen transitions to 0.25 mV in held VH by a
-search over VIN, one conversion of each transition in a run, each after a step of half the window. It prints
-their largest difference from the DC crossings of the same array (row kick_settling).
+runs the front end on its own strobe and finds each of the fifteen transitions to 0.1 mV in held VH by a
+search over VIN, one conversion of each transition in a run, each after a step of half the window. Transitions
+1, 8 and 15 are also reached from the other side, and the bench prints their memory (half the difference of
+the two sides, positive when the chain lags the step) and their fixed part (the mean). Transition 8 is also
+found after a whole sample at 0 V and at VDD, with the input changed 5 ns before the sampling edge, and VH's
+fall in the 0.3 ns after the strobe is printed. The first run only learns each slot's pedestal, and six more
+runs halve a bracket that starts at the DC crossing. The row kick_settling takes the largest difference from
+the DC crossings over both sides and leaves the full-scale steps out. The sampler bench also prints the
+acquisition time of a step from 0 V and from VDD to 0.900 V through 500 Ohm in track, the time until VH
+stays within 4 mV of its value 59.5 ns after the step.
 
 CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit bb3bb47 (ngspice's analysis time,
 from `tclsh scripts/cpu_times.tcl`; the command benches print their own). The whole run took 68 minutes and
