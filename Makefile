@@ -153,6 +153,11 @@ datasheet-plots:
 	$(TCLSH) scripts/plot_codes.tcl $(RUNS)/sine/tt/codes.txt 1.8 11 100 doc/sine_tt.png
 	$(TCLSH) scripts/plot_wakeup.tcl $(RUNS)/wakeup/tt/codes.txt 1.8 400 doc/wakeup_tt.png
 
+# a level inside the window after an input at or beyond its far side, at 7 and 5 ns of setup, outside CI
+.PHONY: recovery
+recovery: all
+	signoff sim crossings/tyrwin_crossings.toml recovery --corner tt,ss,ff,ff_hot_low -j 4 --out $(BUILD)/recovery
+
 # inputs outside the window and the conversion after each, at tt, ss and ff, for the datasheet
 .PHONY: overrange
 overrange: all

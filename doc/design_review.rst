@@ -8,8 +8,9 @@ item stands in ``signoff/pending``. R12 came from a second reading of the plan, 
 R13 to R16 came from a reading of the first cut, its netlists, benches, waveforms and codes, and the mismatch
 estimate of R13 was computed from that cut's own array and latch samples before the chain bench existed. R17 to
 R26 came from a reading of the built converter (its drawn array, circuits, benches, model and flow), and W6 and
-W7 from a reading of the plan for the chain over mismatch; the rows after R16 are the ones this design answers
-so far.
+W7 from a reading of the plan for the chain over mismatch. R33 to R41 came from a reading of the converter after
+the chain work, with the kick transient's inner nodes saved, and W11 to W15 from a reading of the plan for the
+front end's memory. The rows after R16 are the ones this design answers so far.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +236,102 @@ so far.
      - Nothing saw the latches' kick into the averaging network and VH, or the array's settling at the strobe.
      - risks DNL and sine on silicon
      - A command bench of sampler, ladder, array and fifteen latches on the clock generator's strobe finds each
-       transition to 0.25 mV in held VH, each after a step of half the window, against the DC crossings of the
-       same array. It reads 1.217 mV at tt on the extracted array: the outputs are still settling at the strobe
-       (time constant near 1.5 ns), and the latch's own memory is only 0.04 mV at the input. A strobe 0.63 and
-       1.3 ns later read 1.067 and 0.912 mV; 22 kOhm loads read 0.85, 0.78 and 1.04 mV at tt, ss and ff but
-       missed the track row. The row stands in ``signoff/pending`` with these attempts.
-     - ``kick`` bench, row kick_settling at tt, ss and ff. The row can fail: the first array with the strobe
-       delay cut to 1.45 ns (clock generator delay devices at L = 0.7 um) read 1.162 mV against 0.968 mV as
-       designed (tt, schematic, scratch copy)
+       transition to 0.1 mV in held VH, each after a step of half the window, against the DC crossings of the
+       same array. It read 1.217 mV at tt on the first extracted array. The cause was not the array's settling,
+       as first thought, but a memory of the latch and of VBN (R33, R34): with the DP - DN equalizer in the
+       latch and the low-impedance bias it reads 0.487, 0.251 and 0.699 mV at tt, ss and ff.
+     - ``kick`` bench, row kick_settling at tt, ss and ff (signoff sim of 2026-12-24 on the redrawn extracted
+       array). The row can fail: the first array with the strobe delay cut to 1.45 ns read 1.162 mV against
+       0.968 mV as designed (tt, schematic, scratch copy), and the redrawn array with the latch of commit
+       c9bfe16 reads 1.172 mV at tt
+   * - R33, W11
+     - The kick memory was blamed on the array's loads. VBN, the diode node of MN6, settled with a time
+       constant of 3.0, 3.6 and 2.6 ns at tt, ss and ff on the eight tails, and each input step kicked it
+       through the tails' Cgd.
+     - blocks kick_settling
+     - The whole bias core, MP5 and MN6 are four parallel copies, so every tail current stays as it was and the
+       core keeps its speed (MP5 and MN6 alone at four times made the start-up 88 ns at ss, and a wider MNX
+       then passed 100 ns). VBN's time constant is 0.84, 1.00 and 0.73 ns, and 0.95 ns at tt on the extracted
+       array. The bias draws 98 uA in place of 26 uA. No decoupling capacitor is used. No supply row was added
+       for the tails (W11).
+     - startup, bias_loop, power (1.008 mW at tt) and wakeup (4 cycles at tt); the kick bench's memory figures
+       (at most 0.08 mV at every corner). In the saved nodes of a scratch converter deck, the array's error at
+       the strobe after a step up and a step down differs by 0.5 mV at tt with the old bias and by 0.14 mV with
+       the new one
+   * - R34
+     - The strobe's rising edge pulls VH down while the latches integrate, and the fixed part of the kick was
+       not measured.
+     - blocks kick_settling
+     - Measured first. The latches had a larger memory of their own: DP and DN float in reset and keep the
+       last decision as 24 to 32 mV of DP - DN at the next strobe (tt and ss, scratch deck with the nodes
+       saved), which pulled each transition 0.5 to 1 mV toward the last decision. A pfet_01v8_lvt across DP and
+       DN, on while STB is low, brings that below 0.01 mV at tt and ss. VH still falls 6.2, 5.1 and 7.0 mV in
+       the 0.3 ns after the strobe, but its share of the decision is the fixed part less the array's error at
+       the strobe, 0.0, +0.14 and +0.15 mV at crossing 8, of the opposite sign to the hold edge's residue
+       (+0.25, +0.19 and +0.55 mV at the strobe). Nothing was added to VH or to the latch inputs against it.
+     - ``kick`` bench (memory, fixed part and VH's fall at tt, ss and ff); latch rows with the equalizer:
+       latch_decision 2.25 ns at most, latch_energy 91.3 fJ at most, latch_offset_sigma 12.3, 11.9 and 12.9 mV;
+       chain_dnl 0.467 and 0.439 LSB at tt and ff (signoff sim of 2026-12-24)
+   * - R35
+     - The tails move with supply and temperature, and the output common mode falls to 0.86 V at ff, 1.62 V,
+       85 C.
+     - risks sampler and latch margins
+     - Printed and documented, not changed. The array bench prints each corner's tail current and common mode
+       at crossing 8 (46.96, 32.43 and 65.31 uA and 1.125, 1.113 and 1.139 V at tt, ss and ff, extracted). At
+       tt the tails read 44.0, 47.0 and 49.8 uA at 1.62, 1.8 and 1.98 V and 40.4, 47.0 and 52.9 uA at -40, 27
+       and 85 C. The hot, low-supply crossing stays in ``signoff/pending``.
+     - ``array`` bench (array.tail_ua, array.cm_v); make crossings
+   * - R36, W12, W13
+     - The start-up row could not see a wrong state: the ramp figure was clamped and judged against its own
+       final current, and MPW gave 0.60 of MNX at ff, high resistors, -40 C.
+     - risks a die stuck off its bias
+     - MNX is a copy of the whole four-fold core, so MPW gives at most 0.15 of it at the corners and 0.20 at the
+       crossing of high resistors, -40 C, 1.98 V. The ramp copy is timed against the release copy's final
+       current and its final tail is held within 2 % of it; the clamp at 0 stays, since a copy already settled
+       when the supply reaches its final value has no settling time.
+     - rows bias_startup_margin (at -40, 27 and 85 C), bias_startup_ramp and bias_ramp_current; the crossing
+       ff_rc_high_cold in make crossings. They can fail (scratch copies): the old start-up leg reads 0.60 at ff,
+       -40 C; a ramp copy without start-up leg never starts at ss (500 ns, ratio 0); a start-up left on gives
+       tails 4.3 to 5.3 times nominal (ratio row missed at tt, ss and ff)
+   * - R37
+     - Fill: only metal 4 and 5 carry the kit's fill block, and the extraction of a full block read a third of
+       the wiring.
+     - risks silicon
+     - The kit's fill block was drawn over the whole array and our own extraction of the .mag (1,045 fF) given
+       through the extracted key. LVS and the extraction check passed, but Magic's DRC of the read-back GDS
+       marked 1,366 via enclosures that the KLayout deck finds clean, and a diffusion block broke LVS. The block
+       stays on metal 4 and 5, and the keep-out is stated in the datasheet.
+     - ``signoff/pending`` row array_fill_block_metal1_to_3 (tool)
+   * - R38
+     - P and N of every odd crossing coupled by 3.65 fF, and P carried 0.37 fF more than N in every unit.
+     - risks kick_settling
+     - VSS metal 2 shields between the collectors and between the averaging tracks, the clamp devices stacked
+       at the unit centre, T dropped at the unit centre, and the output lines spread. P - N coupling is 1.48 to
+       1.49 fF and P and N are within 0.03 fF; each output carries 27.3 to 27.4 fF.
+     - doc/array_wiring.md (``make array-wiring`` from signoff's extraction); tyrwin_array SIGNOFF PASS; kick
+       bench
+   * - R39, R40
+     - One VDD pin on the left, VH and PDB running side by side, antenna and density unchecked, and the height
+       given as 141.2 um.
+     - minor
+     - VDD pins at both edges, PDB as a bus below the tails (VH-PDB coupling below the extraction's threshold).
+       The drawn size is 193.4 x 144.84 um (28,012 um2). Antenna and density are not checked, since they belong
+       to the macro, which is not drawn.
+     - redrawn array; ``signoff/pending`` row array_antenna_density
+   * - R41
+     - After an input at 0.2 V or 0 V, a level 8 mV inside the window and set 5 ns before the sampling edge read
+       one code low at ss.
+     - contradicts the datasheet
+     - Reproduced on commit c9bfe16 at ss with the nodes saved. Without the output clamps the conversion is as
+       wrong, so the clamps are not the cause. With the DP - DN equalizer of R34 both conversions read right:
+       the larger clamped swing of the 29 kOhm loads left a larger DP - DN memory in the latches. VH itself is
+       still 6.4 mV short at the strobe at ss with 5 ns of setup, which belongs to the sampler, so the datasheet
+       gives the input's setup time from the recovery bench.
+     - ``kick`` bench (transition 8 after a sample at 0 V and at VDD); sampler bench (acq_ns); ``make
+       recovery`` (outside CI)
+   * - W14, W15
+     - Fixes on VH would take the track budget; the CI time was not recorded.
+     - would break sampler_tau; CI
+     - Nothing was added to VH (sampler_tau 0.750 ns at ss). The encoder stays on transistors in func, wakeup,
+       power and powerdown, and the README records the CI time.
+     - sampler bench; README

@@ -50,45 +50,57 @@ whole cycle, so they are the encoder's thermometer register.
 ## Results
 
 doc/datasheet.md describes the converter for its users and gives every figure. In short, from a clean-clone run
-of `.ci/run` on commit bb3bb47 (`make check` with an empty HOME, 68 minutes on 8 cores, 16,964 CPU-s, while a
-200-sample chain run and another bench ran beside it at low priority), where "ext" means the drawn array
-extracted and every other block its schematic:
+of `.ci/run` on commit 40e7fca (`make check` with an empty HOME, 67 minutes on 8 cores, about 16,600 CPU-s of ngspice
+analysis time in the tyrwin configuration's benches; two short recovery runs at low priority shared the machine for half an hour),
+where "ext" means the drawn array extracted and every other block its schematic:
 
 | Row | Figure | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | 16 | 16 |
-| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 3 | 4 | 3 |
-| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 2, 10 | 3, 10 |
-| power | power.power_mw | <= 2.0 mW | ext | 0.877 | | |
-| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 1.93 |
+| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 4 | 5 | 3 |
+| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 4, 10 | 3, 10 |
+| power | power.power_mw | <= 2.0 mW | ext | 1.011 | | |
+| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 2.07 |
 | sine | sine.max_error_lsb | <= 1 LSB | ext | 1 | 1 | 1 |
-| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.65 | 3.09 | 3.88 |
+| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.44 | 3.19 | 3.60 |
 | dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
-| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 1.22 to 2.03 | | |
-| model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0 | 0.125 |
-| bias_startup | startup.settle_ns | <= 100 ns | sch | 42.1 | 49.4 | 36.8 |
+| offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 1.05 to 1.81 | | |
+| model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0.125 | 0.125 |
+| bias_startup | startup.settle_ns | <= 100 ns | sch | 53.8 | 69.6 | 42.5 |
+| bias_startup_margin (project) | startup.margin at -40, 27, 85 C | <= 0.5 | sch | 0.115, 0.094, 0.082 | 0.079, 0.065, 0.058 | 0.150, 0.120, 0.102 |
+| bias_startup_ramp, bias_ramp_current (project) | startup.settle_ramp_ns, ramp_ratio | <= 100 ns, 0.98 to 1.02 | sch | 0, 1.000 | 0, 1.000 | 0, 1.000 |
 | bias_loop | bias_loop.peak_gain_db | <= -2 dB | sch | -8.20 | -7.72 | -8.44 |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0 | RTL in the model | 0, 0 | | |
 | flow_setup, flow_hold, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | routed encoder | 8.12, 0.18, 0 | | |
 | array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | 0.80, 9.08 | 1.53, 8.28 | 1.18, 9.54 |
-| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.695 | 0.777 | 0.731 |
-| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.405 | | 0.368 |
-| latch_decision, latch_energy (project) | at -40, 27 and 85 C | <= 3 ns, <= 100 fJ | sch | worst 2.24 ns (ss, -40 C), 88.6 fJ (ff, 85 C) | | |
-| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.20 | 11.84 | 12.27 |
-| kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | **1.217** | **1.028** | **1.391** |
-| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-4.26** (ss, 1.98 V) | | |
-| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+6.97** (ff, 1.62 V) | | |
+| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.661 | 0.750 | 0.686 |
+| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.467 | | 0.443 |
+| latch_decision, latch_energy (project) | at -40, 27 and 85 C | <= 3 ns, <= 100 fJ | sch | worst 2.25 ns (ss, -40 C), 91.3 fJ (ff, 85 C) | | |
+| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.27 | 11.92 | 12.93 |
+| kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | 0.487 | 0.251 | 0.699 |
+| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-4.31** (ss, 1.98 V) | | |
+| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+7.10** (ff, 1.62 V) | | |
 | clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | **1.77** |
 
-The tyrwin configuration ends SIGNOFF OPEN: 41 of its 45 spec items pass and the four in bold stand in
+The tyrwin configuration ends SIGNOFF OPEN: 45 of its 48 spec items pass and the three in bold stand in
 `signoff/pending` with their attempts. Its three planted faults (latch 7's inputs swapped, caught by
 function_tt; the ladder's top half unit mislabelled, caught by array_crossing; a wrong index in the encoder's
 majority of three, caught by logic_bench) are caught. `signoff run signoff/tyrwin_array.toml` ends SIGNOFF
 PASS: DRC (KLayout's deck and Magic's full rules), LVS, extraction, the array's DNL row and the planted layout
-fault (the termination drawn uncrossed, caught by LVS). The redrawn array (D A B B A D input rows, shielded
-output lines, folded termination, n-well ring, metal 4 and 5 fill block) measures 193.4 x 141.2 um.
+fault (the termination drawn uncrossed, caught by LVS). The array (D A B B A D input rows, output lines shielded
+with VSS metal 2 and balanced within 0.03 fF, folded termination, n-well ring, VDD at both edges, PDB below the
+tails, metal 4 and 5 fill block) measures 193.4 x 144.84 um and adds 1,194 fF of wiring; doc/array_wiring.md
+(`make array-wiring`) lists each output's capacitance and its P-N coupling from the extraction.
 
-The chain row was also run once over 200 samples at tt outside CI (`make chain-200`): mean plus three sigma
+The kick bench prints how its error splits. The memory of transitions 1, 8 and 15 (half the difference of the
+two step directions) is at most 0.08 mV at every corner, and the fixed part (their mean) is -0.45, -0.21 and
+-0.66 mV at transition 1 and -0.24, -0.05 and -0.40 mV at transition 8. Before this change the memory was 0.5
+to 1.0 mV: the latches' floating DP and DN kept about 25 to 30 mV of the last decision, which a pfet across
+them in reset now clears, and VBN settled with 3 to 4 ns, which the four-fold bias core now brings to about
+1 ns. VH falls 5.1 to 7.0 mV in the 0.3 ns after the strobe, but the latches decide before the array passes it
+on (at most 0.15 mV of the fixed part at crossing 8).
+
+The chain row was also run once over 200 samples at tt outside CI (`make chain-200`, on the circuit of commit bb3bb47, before the latch's equalizer): mean plus three sigma
 0.446 LSB, and the figure of each of the six blocks of 30 samples lies between 0.405 and 0.493 LSB (median
 0.433), so one 30-sample run scatters by about +-0.045 LSB.
 
@@ -116,6 +128,8 @@ from the CI run's benches by `make datasheet-plots`.
     make model-records     # the model's long records (PARAMS=FILE, else nominal parameters)
     make model-records-tt  # the same with the parameters that the model bench takes at tt
     make overrange         # inputs outside the window at tt, ss and ff, for the datasheet
+    make recovery          # a level set 7 and 5 ns before its edge after 0 V or VDD, at tt, ss, ff and ff at 1.62 V
+    make array-wiring      # each array output's capacitance and P-N coupling from the extraction, into doc/array_wiring.md
     make crossings         # block benches at the crossings of the ranges
     make chain-table       # the chain mismatch crossing by crossing, from the offset samples of the last make check
     make chain-200         # the chain mismatch over 200 samples at tt, with the spread of 30-sample figures
@@ -166,7 +180,7 @@ level changes 8 ns after a sampling edge, after every latch has decided and befo
 Every simulation uses KLU, which takes about a quarter off the converter benches.
 
 Every block bench that needs VBN takes it from tyrwin_bias with PD low through 50 Ohm, so the array, offset,
-sampler and model benches see the tails of 45, 32 and 61 uA that the bias gives at tt, ss and ff. The latch
+sampler and model benches see the tails of 47, 32 and 65 uA that the bias gives at tt, ss and ff. The latch
 benches take STB from the clock generator with fifteen latches on it, and load Q with the encoder's first
 stage, one sky130_fd_sc_hd__buf_2 on each thermometer input, with its wire. The kick bench (measure/kick.tcl)
 runs the front end on its own strobe and finds each of the fifteen transitions to 0.1 mV in held VH by a
@@ -180,28 +194,30 @@ the DC crossings over both sides and leaves the full-scale steps out. The sample
 acquisition time of a step from 0 V and from VDD to 0.900 V through 500 Ohm in track, the time until VH
 stays within 4 mV of its value 59.5 ns after the step.
 
-CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit bb3bb47 (ngspice's analysis time,
-from `tclsh scripts/cpu_times.tcl`; the command benches print their own). The whole run took 68 minutes and
-16,964 CPU-s on 8 cores, of which the tyrwin configuration's spec check took 62 minutes and its faults 5; a
-200-sample chain run at low priority and another bench shared the machine for most of it.
+CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit 40e7fca (ngspice's analysis time,
+from `tclsh scripts/cpu_times.tcl`; the command benches print their own). The whole run took 67 minutes (4,064 s)
+on 8 cores, of which the tyrwin configuration's spec check took 61 minutes and its faults 6; two recovery runs
+at low priority shared the machine for about 30 minutes of it. The kick bench grew from about 520 to about
+1,330 CPU-s a corner with its second sides, full-scale slots and finer search, which is most of the difference
+from the 43 minutes of the run before.
 
 | Bench | What it runs | tt | ss | ff |
 |---|---|---|---|---|
-| ramp | 140 steps of 2 mV after 11 wake cycles, encoder in Icarus | 1404 | 1375 | 1312 |
-| sine | 100 conversions of 6.5 MHz after 11 wake cycles, encoder in Icarus | 1377 | 1212 | 1171 |
-| wakeup | 0.908 V, 62 cycles with a PD pulse | 990 | 1032 | 981 |
-| func | 42 samples, 16 mid-code levels twice | 723 | 772 | 744 |
-| power | the sine, 40 cycles, average of the last 30 | 742 | | |
-| model | array sweep, sampler, start-up and a 140-step ramp to the SR outputs | 642 | 632 | 633 |
-| kick | array sweep and five or six transients of fifteen conversions, extracted array | 524 | 520 | 516 |
-| powerdown | PD high, 10 cycles | | | 90 |
-| clkgen | strobe and phase timing, power-down current | 45 | 46 | 38 |
-| sampler | five levels, a step, three small steps; twelve runs over corners and supplies | 61 to 84 a run | | |
-| array | DC sweep of ladder and array | 73 | 73 | 63 |
-| offset | sweep and fifteen latch searches on the clock generator's strobe, 30 samples at tt and at ff | 1244 for all 60 | | |
-| latch | at -40, 27 and 85 C | 57 to 67 | 64 to 81 | 49 to 59 |
-| latch_offset | 30 samples at each corner | 272 for all 90 | | |
-| startup, bias_loop | | 6, < 1 | 5, < 1 | 4, < 1 |
+| ramp | 140 steps of 2 mV after 11 wake cycles, encoder in Icarus | 837 | 844 | 871 |
+| sine | 100 conversions of 6.5 MHz after 11 wake cycles, encoder in Icarus | 719 | 733 | 716 |
+| wakeup | 0.908 V, 62 cycles with a PD pulse | 542 | 554 | 535 |
+| func | 42 samples, 16 mid-code levels twice | 397 | 421 | 414 |
+| power | the sine, 40 cycles, average of the last 30 | 417 | | |
+| model | array sweep, sampler, start-up and a 140-step ramp to the SR outputs | 1736 for all three | | |
+| kick | array sweep and seven transients of 23 conversions, extracted array | 1308 | 1390 | 1304 |
+| powerdown | PD high, 10 cycles | | | 39 |
+| clkgen | strobe and phase timing, power-down current | 53 | 53 | 50 |
+| sampler | five levels, a step, three small steps and the acquisition steps; twelve runs over corners and supplies | 58 to 68 a run | | |
+| array | DC sweep of ladder and array | 29 | 47 | 30 |
+| offset | sweep and fifteen latch searches on the clock generator's strobe, 30 samples at tt and at ff | 929 for all 60 | | |
+| latch | at -40, 27 and 85 C | 56 to 62 | 54 to 65 | 48 to 62 |
+| latch_offset | 30 samples at each corner | 316 for all 90 | | |
+| startup, bias_loop | | 5, < 1 | 4, < 1 | 4, < 1 |
 | flow | the stock OpenROAD flow on the encoder, NUM_CORES = 2 | not timed in the CI run (about 150 CPU-s by `make flow` alone) | | |
 
 The sampler bench's 5 ps step went to 20 ps in this change, which reads every pedestal within 0.06 mV of the

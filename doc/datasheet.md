@@ -18,18 +18,22 @@ units at both ends and shielded output lines), and every converter figure below 
 extracted layout, except the mismatch rows, which use the array's schematic.
 
 A fixed delay after the edge, the strobe STB fires fifteen StrongARM latches. NAND SR latches hold their
-decisions for the rest of the cycle, so they serve as the thermometer register. The encoder (74 cells of
+decisions for the rest of the cycle, so they serve as the thermometer register. While STB is low a small pfet
+shorts the two discharge nodes of each latch, so a decision carries nothing of the one before it. The encoder (74 cells of
 sky130_fd_sc_hd, one input buffer on each thermometer bit, so each latch drives a single gate) removes single
 bubbles by a majority of three, encodes the code and registers D[3:0] on the next rising edge. A constant-gm
 mirror biases the tails. Its core device copies an input device at the pairs' current density, so the pair gain
-is a ratio of resistors and holds over temperature and process, while the tail current follows (45, 32 and
-61 uA at tt, ss and ff). PD switches off the bias, the tails and every clock, and the SR latches and the
+is a ratio of resistors and holds over temperature and process, while the tail current follows (47, 32 and
+65 uA at tt, ss and ff). The core and the VBN diode are four parallel copies, so VBN settles with about 1 ns
+and an input step leaves no memory on the tails. PD switches off the bias, the tails and every clock, and the SR latches and the
 encoder's registers are cleared while it is high.
 
 ![The drawn preamplifier array](array_layout.png)
 
-The array occupies 27,583 um2 (193.4 x 141.2 um) and adds 1,144.6 fF of wiring (extracted with capacitance
-only).
+The array occupies 28,012 um2 (193.4 x 144.84 um) and adds 1,194.2 fF of wiring (extracted with capacitance
+only). Its output lines are shielded with VSS metal 2, and each output carries 27.3 to 27.4 fF with P and N
+within 0.03 fF (doc/array_wiring.md). The array blocks chip fill on metal 4 and 5 only, so the macro that
+places it must keep metal 1 to 3, diffusion and poly fill off its area.
 
 ## Ports
 
@@ -63,7 +67,8 @@ and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 | Event | tt | ss | ff |
 |---|---|---|---|
 | Sampling instant | CLK rising edge | | |
-| Strobe STB after the CLK edge | 3.36 ns | 4.74 ns | 2.64 ns |
+| Input setup, inside the window, before the sampling edge (after an input anywhere from 0 V to VDD) | 7 ns | 7 ns | 7 ns |
+| Strobe STB after the CLK edge | 3.37 ns | 4.75 ns | 2.65 ns |
 | Latch and SR decision after STB, 1 mV at the latch | 0.87 ns | 2.24 ns | 0.59 ns |
 | D and READY | registered on the next rising edge | | |
 | Latency | one cycle: the sample of edge n is on D after edge n+1 | | |
@@ -72,7 +77,14 @@ The strobe and decision times are from the clkgen and latch block benches (schem
 netlist has 8.12 ns of setup slack and 0.18 ns of hold slack with these inputs at the slow and fast libraries
 and a 5 % derate (flow bench).
 
-VIN may change at any time in the track phase. A step during hold reaches VH through the pfet's well and the
+VIN may change at any time in the track phase, but a step must end at least 7 ns before the sampling edge.
+The recovery bench (`make recovery`, signoff sim of 2026-12-24 on the extracted array, other blocks schematic,
+encoder in Icarus) sets a level 8 mV inside the window 7 ns and 5 ns before its sampling edge after a whole
+sample at 0.2 V, 0 V or VDD. At 7 ns all five cases read right at tt, ss and ff; at 5 ns one case reads a code
+low at ss (0 V to 1.004 V, VH 8.3 mV short at the strobe). The sampler bench's acquisition time, the time until
+VH stays within 4 mV of its settled value after a step from 0 V or VDD to 0.900 V, is 4.03, 4.49 and 4.59 ns at
+tt, ss and ff with the array as its only load, so the latches' load and the array's recovery take the rest of the
+7 ns. A step during hold reaches VH through the pfet's well and the
 switch overlap capacitance: 8.0 % of the step appears on VH (sampler bench, feedthrough_pct, 7.9 to 8.1 % over
 the corners). A decision moves by about 0.08 times the input slope times the time from the sampling edge to the
 decision. To keep that under a quarter LSB (4 mV) at ss, where the decision comes 7.0 ns after the edge (4.74 ns
@@ -89,23 +101,22 @@ count in the same way.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The figures are from the clean-clone `.ci/run` of commit bb3bb47 (`signoff run signoff/tyrwin.toml`), with the
+The figures are from the clean-clone `.ci/run` of commit 40e7fca (`signoff run signoff/tyrwin.toml`), with the
 array extracted, every other block its schematic and the encoder as transistors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 3 | 4 | 3 |
+| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 4 | 5 | 3 |
 | Edge from which READY is high | 10 | 10 | 10 |
-| Cycles after a one-period PD pulse in conversion | 3 | 2 | 3 |
+| Cycles after a one-period PD pulse in conversion | 3 | 4 | 3 |
 | Edge after that pulse from which READY is high | 10 | 10 | 10 |
-| Bias within 2 % of its final current after PD falls (limit 100 ns) | 42.1 ns | 49.4 ns | 36.8 ns |
+| Bias within 2 % of its final current after PD falls (limit 100 ns) | 53.8 ns | 69.6 ns | 42.5 ns |
 
-The picture is the wake-up bench at tt of that run (`make datasheet-plots`, scripts/plot_wakeup.tcl). The code
-shows the latches' first decisions before the bias has settled (code 15 on edge 2), then 8 from edge 3 on.
+The picture is the wake-up bench at tt of that run (`make datasheet-plots`, scripts/plot_wakeup.tcl).
 
 ## Electrical characteristics
 
-Every figure is from the clean-clone `.ci/run` of commit bb3bb47 (`signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
+Every figure is from the clean-clone `.ci/run` of commit 40e7fca (`signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
 schematic with estimated wire loads; "sch" means the schematic throughout. The func, wakeup, power and powerdown
 benches simulate the encoder as transistors, and the sine and ramp benches take the same gates in Icarus. A
 figure in bold misses its limit and is listed under open items.
@@ -118,28 +129,34 @@ figure in bold misses its limit and is listed under open items.
 | DNL, worst | 2 mV ramp, step quantisation included | 0.125 LSB | 0.125 LSB | 0.125 LSB | 0.5 LSB | ext |
 | INL, worst | 2 mV ramp | 0.063 LSB | 0.063 LSB | 0.063 LSB | | ext |
 | Largest code error | 6.5 MHz full-window sine, 100 conversions | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ext |
-| VH at the strobe less VIN at its edge | the same sine | 2.65 mV | 3.09 mV | 3.88 mV | 10 mV | ext |
+| VH at the strobe less VIN at its edge | the same sine | 2.44 mV | 3.19 mV | 3.60 mV | 10 mV | ext |
 | Largest crossing error | DC sweep of ladder and array, no mismatch | 0.80 mV | 1.53 mV | 1.18 mV | 2 mV | ext |
+| Tail current and output common mode | mean of the eight tails, crossing 8 | 47.0 uA, 1.125 V | 32.4 uA, 1.113 V | 65.3 uA, 1.139 V | | ext |
 | Smallest array gain | at the fifteen crossings | 9.08 | 8.28 | 9.54 | 4 | ext |
-| Crossing offset sigma | 30 fixed-seed samples, each crossing | 1.22 to 2.03 mV | | | 4 mV (stretch 2.5) | sch |
-| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.405 LSB | | 0.368 LSB | 0.5 LSB | sch |
-| Transition against DC crossing, in held VH | kick and settling after half-window steps | **1.217 mV** | **1.028 mV** | **1.391 mV** | 1 mV | ext |
-| Pedestal at 0.772 V | at the corner's own supply | -0.45 mV | +1.26 mV | -2.26 mV | 2.5 mV | ext |
-| Pedestal at 1.028 V | at the corner's own supply | +0.40 mV | **-2.62 mV** | +2.09 mV | 2.5 mV | ext |
-| Track time constant | 500 Ohm source | 0.695 ns | 0.777 ns | 0.731 ns | 0.8 ns | ext |
-| Hold feedthrough | VIN step in hold | 8.0 % | 8.1 % | 7.9 % | | ext |
-| Strobe delay | after CLK rise | 3.36 ns | 4.74 ns | 2.64 ns | 2 to 5.5 ns | sch |
-| Latch decision | 1 mV, after STB, at -40, 27 and 85 C | 0.87 to 0.89 ns | 1.65 to 2.24 ns | 0.55 to 0.59 ns | 3 ns | sch |
-| Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 60.3 to 66.9 fJ | 45.8 to 50.1 fJ | 79.5 to 88.6 fJ | 100 fJ | sch |
-| Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.2 mV | 11.8 mV | 12.3 mV | 15 mV | sch |
-| Power | VDD, REFH and REFL at 50 MS/s | 0.877 mW | | | 2.0 mW | ext |
-| Power-down current | PD high, CLK running, 85 C | | | 1.93 uA | 5 uA | ext |
+| Crossing offset sigma | 30 fixed-seed samples, each crossing | 1.05 to 1.81 mV | | | 4 mV (stretch 2.5) | sch |
+| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.467 LSB | | 0.443 LSB | 0.5 LSB | sch |
+| Transition against DC crossing, in held VH | kick and settling after half-window steps, both sides | 0.487 mV | 0.251 mV | 0.699 mV | 1 mV | ext |
+| Memory of transitions 1, 8 and 15 | half the difference of the two sides | 0.04 mV at most | 0.04 mV at most | 0.08 mV at most | | ext |
+| Transition 8 after a sample at 0 V / at VDD | input set 5 ns before the edge, in held VH | +0.36 / -1.11 mV | +0.12 / -1.38 mV | -0.30 / -1.13 mV | | ext |
+| VH's fall in the 0.3 ns after the strobe | largest, mean | 6.2, 4.9 mV | 5.1, 3.7 mV | 7.0, 5.7 mV | | ext |
+| Pedestal at 0.772 V | at the corner's own supply | -0.47 mV | +1.27 mV | -2.29 mV | 2.5 mV | ext |
+| Pedestal at 1.028 V | at the corner's own supply | +0.32 mV | **-2.82 mV** | +2.04 mV | 2.5 mV | ext |
+| Track time constant | 500 Ohm source | 0.661 ns | 0.750 ns | 0.686 ns | 0.8 ns | ext |
+| Acquisition time | step from 0 V or VDD to 0.900 V, VH within 4 mV | 4.03 ns | 4.49 ns | 4.59 ns | | ext |
+| Hold feedthrough | VIN step in hold | 8.9 % | 9.1 % | 8.6 % | | ext |
+| Strobe delay | after CLK rise | 3.37 ns | 4.75 ns | 2.65 ns | 2 to 5.5 ns | sch |
+| Latch decision | 1 mV, after STB, at -40, 27 and 85 C | 0.90 to 0.91 ns | 1.70 to 2.25 ns | 0.55 to 0.62 ns | 3 ns | sch |
+| Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 61.6 to 68.7 fJ | 46.5 to 51.3 fJ | 81.2 to 91.3 fJ | 100 fJ | sch |
+| Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.3 mV | 11.9 mV | 12.9 mV | 15 mV | sch |
+| Power | VDD, REFH and REFL at 50 MS/s | 1.011 mW | | | 2.0 mW | ext |
+| Power-down current | PD high, CLK running, 85 C | | | 2.07 uA | 5 uA | ext |
 | Clock generator current in power-down | the same | | | **1.77 uA** | 1 uA budget | sch |
 | Bias loop gain peak | with the eight tails | -8.20 dB | -7.72 dB | -8.44 dB | -2 dB | sch |
+| Start-up release margin, I(MPW) / I(MNX) | at -40, 27 and 85 C | 0.115 to 0.082 | 0.079 to 0.058 | 0.150 to 0.102 | 0.5 | sch |
 
-The power at tt splits into 0.861 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
-are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.26 mV (ss, 1.98 V) and +6.97 mV (ff,
-1.62 V); see open items. Over 200 samples at tt (`make chain-200`, outside CI) the chain DNL reads 0.446 LSB at
+The power at tt splits into 0.994 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
+are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.31 mV (ss, 1.98 V) and +7.10 mV (ff,
+1.62 V); see open items. Over 200 samples at tt (`make chain-200`, outside CI, on the circuit of commit bb3bb47, before the latch's equalizer) the chain DNL reads 0.446 LSB at
 the mean plus three sigma, and blocks of 30 samples give 0.405 to 0.493 LSB.
 
 ## Transfer curve
@@ -147,10 +164,9 @@ the mean plus three sigma, and blocks of 30 samples give 0.405 to 0.493 LSB.
 ![Transfer curve, DNL and INL from the ramp at tt](ramp_tt.png)
 
 The ramp bench steps VIN by 2 mV from 0.760 V, one conversion a step, and places each transition midway
-between the two steps either side of it. At tt the transitions lie at 787, 805, 821, 837, 851, 867, 883, 901,
-917, 933, 949, 963, 979, 995 and 1011 mV, against ideal levels of 788 to 1012 mV in 16 mV steps. Every DNL
+between the two steps either side of it. Every DNL
 and INL figure is a whole number of 2 mV steps (0.125 LSB), and the worst DNL is one step at every corner. The
-plot is the ramp at tt of the CI run (scripts/plot_ramp.tcl).
+plot is the ramp at tt of the CI run of commit 40e7fca (scripts/plot_ramp.tcl).
 
 ## Sine
 
@@ -158,26 +174,39 @@ plot is the ramp at tt of the CI run (scripts/plot_ramp.tcl).
 
 The sine bench converts 100 samples of a 6.5 MHz sine across the full window (13 cycles in 100 samples, so
 every sample falls at a new phase). No code is more than 1 LSB from the ideal code of the input at its sampling
-edge at any corner, and the held voltage at the strobe stays within 1.82 mV (tt), 3.20 mV (ss) and 3.68 mV
-(ff) of VIN at the edge. The plot is the run at tt (scripts/plot_codes.tcl).
+edge at any corner, and the held voltage at the strobe stays within 2.44 mV (tt), 3.19 mV (ss) and 3.60 mV
+(ff) of VIN at the edge (CI run of commit 40e7fca). The plot is the run at tt (scripts/plot_codes.tcl).
 
 ## Inputs outside the window
 
-Each input outside the window gives code 0 or 15, and the next conversion inside the window is right. The
-overrange bench (benches/overrange.sp, `make overrange`) converts ten inputs outside the window, each followed
-by a mid-code input at the far end of the window (0.796 V after a high input, 1.004 V after a low one). It was
-run with `signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff` on the working tree of commit
-5345d04 (extracted array, other blocks schematic, encoder in Icarus).
+Each input outside the window gives code 0 or 15. The conversion after it is right when the next level is set
+at least 7 ns before its sampling edge at tt, ss and ff, as shown for inputs from 0 V to VDD.
 
-| Corner | Lowest input tested | Highest input tested | Pairs right |
-|---|---|---|---|
-| tt, 1.8 V | -0.4 V | 2.2 V (VDD + 0.4 V) | 10 of 10 |
-| ss, 1.62 V | -0.4 V | 2.02 V (VDD + 0.4 V) | 10 of 10 |
-| ff, 1.98 V | -0.4 V | 2.38 V (VDD + 0.4 V) | 10 of 10 |
+| Run | Conditions | tt | ss | ff | ff, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| Recovery bench, 7 ns of setup | 0.2 V, 0 V or VDD, then a level 8 mV inside the window | 5 of 5 | 5 of 5 | 5 of 5 | 4 of 5 |
+| Recovery bench, 5 ns of setup | the same | 5 of 5 | 4 of 5 | 5 of 5 | 3 of 5 |
+| Overrange bench, 12 ns of setup | -0.4 V to VDD + 0.4 V, then a mid-code level at the far end | 10 of 10 | 10 of 10 | 10 of 10 | not run |
 
-So at every corner the conversion after an input anywhere from 0.4 V below ground to 0.4 V above the supply is
-right. Inputs further out were not simulated, and the junction current that an input beyond the supplies
-draws through the switch was not measured.
+The recovery bench (benches/recovery.sp, `make recovery`) ran on 2026-12-24 on the tree of commit 40e7fca with
+the bench added, and the overrange bench (benches/overrange.sp, `make overrange`) on the working tree of commit
+5345d04, before the latch's equalizer and the new bias. Both take the extracted array, every other block's
+schematic and the encoder in Icarus. The wrong cases at ss and at the hot, low-supply crossing come from VH,
+which is 8.3 mV short (ss) or 9.1 to 19.3 mV high (ff, 1.62 V) at the strobe; in each of them the code is the
+right code of the held value. Inputs beyond the supplies were not run on the present circuit, and the junction
+current that such an input draws through the switch was not measured.
+
+## Bias over supply and temperature
+
+The tails follow the supply and the temperature while the pair gain holds, so the output common mode that the
+latches see moves. The array deck at tt with only the supply or only the temperature changed gives
+(2026-12-24, extracted array):
+
+| Condition | Tail current | Output common mode at crossing 8 |
+|---|---|---|
+| 1.62 / 1.8 / 1.98 V, 27 C | 44.0 / 47.0 / 49.8 uA | 0.987 / 1.125 / 1.264 V |
+| -40 / 27 / 85 C, 1.8 V | 40.4 / 47.0 / 52.9 uA | 1.236 / 1.125 / 1.015 V |
+| ff, 1.62 V, 85 C (make crossings, schematic) | 50.1 uA | 0.863 V |
 
 ## Model
 
@@ -200,12 +229,10 @@ simulations at that corner. The transitions are the fifteen crossings of VH in a
 the pedestal is VH at the strobe less VIN at five levels, and the wake-up time is the bias settling time. The
 bench then compares the model with its own transistor ramp of 2 mV steps through the SR outputs.
 
-In the clean-clone CI run of commit bb3bb47 the model's fifteen transitions agree with its transistor ramp
-within 0.125 LSB at tt, 0 at ss and 0.125 LSB at ff (limit 0.3 LSB), one 2 mV step being the finest difference
-that the ramp can show. At ff transitions 1 and 3 of the transistor ramp lie one step below the model's; that
-run does not show why. The bench's wake-up times are 42.1, 49.4 and 36.8 ns, and its pedestals at the corner's
-own supply run from -0.45 to +0.40 mV at tt, +1.26 to -2.62 mV at ss and -2.26 to +2.09 mV at ff over the
-window. The bench takes about 640 CPU-s a corner, most of it in the transistor ramp.
+In the clean-clone CI run of commit 40e7fca the model's fifteen transitions agree with its transistor ramp
+within 0.125 LSB at tt, ss and ff (limit 0.3 LSB), one 2 mV step being the finest difference
+that the ramp can show. The bench's wake-up times are 53.9, 69.6 and 42.5 ns at tt, ss and ff, and its
+pedestals come from its own sampler deck at the corner's own supply.
 
 A loop simulation instantiates the model with the parameter file of the corner it needs:
 
@@ -235,15 +262,17 @@ none is eased.
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| kick_settling | 1.217, 1.028 and 1.391 mV at tt, ss and ff | 1 mV | the array outputs are still settling at the strobe after a half-window step (time constant near 1.5 ns); faster loads met it at tt and ss but put the track time constant over its row |
-| sampler_pedestal_high | +6.97 mV at ff and 1.62 V, -3.46 mV at ss and 1.98 V, -2.62 mV at ss and 1.62 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
-| sampler_pedestal_low | -4.26 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
-| clock_gate_powerdown | 1.77 uA at ff | 1 uA budget | the sampler switch drivers leak at 85 C; the converter's power-down row (1.93 uA against 5 uA) is met |
+| sampler_pedestal_high | +7.10 mV at ff and 1.62 V, -3.70 mV at ss and 1.98 V, -2.82 mV at ss and 1.62 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
+| sampler_pedestal_low | -4.31 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
+| clock_gate_powerdown | 1.77 uA at ff | 1 uA budget | the sampler switch drivers leak at 85 C; the converter's power-down row (2.07 uA against 5 uA) is met |
 
 At the crossing of fast transistors, 1.62 V and 85 C (outside CI), the track time constant reads 0.896 ns against
-0.8 ns, and the array's fill block covers metal 4 and 5 only; both stand in signoff/pending with their reasons.
+0.8 ns, and a level set 7 ns before its edge after a sample at VDD reads one code high (VH 9.1 mV high). The
+array's fill block covers metal 4 and 5 only, and its antenna ratios and density are left to the macro. Each
+stands in signoff/pending with its reason.
 
 Everything else in the specification is built and met in the CI run: the main function at every corner, DNL,
 sine, wake-up, power, power-down current, offset, bias start-up and stability, the model's agreement, the
 logic bench and reset test, the encoder's routed timing with no violation, the chain DNL over mismatch, the latch
-on its real load and strobe, and the four planted faults.
+on its real load and strobe, the transitions after half-window steps within 1 mV of the DC crossings, the bias
+start-up margin, and the four planted faults.

@@ -135,6 +135,13 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   (about +-0.8 mV at 1.05 V and 85 C, +-0.375 mV at 1.05 V and 27 C). The SR NAND's input pfets likely load
   SETB and RSTB differently with the stored state. The rows sit at VDD - 0.75 V, where +-1 mV still decides
   right, and an isolating NOR SR latch cost 108 fJ at ff.
+- **Each decision pulled toward the last one.** DP and DN have no precharge device, and M4 and M5 charge them
+  in subthreshold at the end of reset, so the imbalance that the last decision left on them decays too slowly.
+  After a step of half the window DP - DN still read +32 or -28 mV at the next strobe at tt (+24 or -24 mV at
+  ss), with the sign of the last decision, and the kick bench read transitions 0.5 to 1 mV toward the last
+  decision. The same memory read one code low after an input at 0 V at ss, and it is likely what the note on
+  the latch's previous state above measured. A pfet_01v8_lvt of 0.42/0.35 (M20) shorts DP to DN while STB is
+  low and leaves less than 0.01 mV (tt and ss). lvt, because DP and DN sit near 0.85 V at ss, -40 C and 1.62 V.
 - **Offset samples spread over every core.** `signoff sim` without `-j` runs all 30 samples at once; runs pass
   `-j` with the number of free cores.
 
@@ -162,6 +169,13 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   N1 sits near 0.55 V, and the regular-threshold sense device MNX (1/0.5) could not pull the start-up node
   against its weak pull-up. The start-up pull-down kept 2.9 uA flowing into the mirror, and each tail ran at
   94 uA (375 uA when MNX was lvt but 1 um wide). MNX is now an lvt device of 5/0.5.
+
+- **VBN four times faster, start-up three times slower.** Scaling only MP5 and MN6 by four put MP5's larger gate
+  on the core's mirror node, and the start-up settled in 83, 88 and 77 ns at tt, ss and ff (98 to 101 ns at ss
+  once MNX was widened for the release margin). The whole core is now four copies as well.
+- **A dead or stuck bias passed the supply ramp.** The ramp copy was timed against its own final current and
+  clamped at 0, so a copy that never started (-2 pA) or whose start-up stayed on (tails at 4.3 to 5.3 times
+  nominal) read 0 ns. It is timed against the PD-release copy now, and its final current must be within 2 %.
 
 ## Encoder
 
@@ -215,6 +229,14 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 - **Held VH depends on the time step.** At a 25 ps step, held VH sat 0.5 mV lower than at 100 ps, and 4 of 30
   bracket-end decisions flipped at the same VIN. In held VH, 50 ps agrees with 25 ps within 0.03 mV, and the bench
   uses 50 ps.
+
+- **Pedestal pushed a transition out of the search.** At ss a slot's pedestal reached 4.5 mV, and its first
+  trial, set from a guessed pedestal, fell outside the bracket, so a 13-run search started. The first run now
+  only learns each slot's pedestal, and the search starts at the DC crossing in the second run.
+- **Memory blamed on the array.** The first kick analysis read the array outputs still settling at the strobe
+  and tried faster loads and a later strobe. The array's own error at the strobe differed by 0.5 mV between the
+  two step directions, most of it from VBN, while the transitions differed by 1.5 to 2 mV. The rest was the
+  latch's DP - DN memory, found by saving the latch's inner nodes before each strobe.
 
 ## Run time
 
