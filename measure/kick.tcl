@@ -1,6 +1,7 @@
 # Kick and settling of the comparison chain at the strobe: tclsh measure/kick.tcl SWEEP.SP TRANSIENT.SP
 source [file join [file dirname [info script]] adc.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] chain.tcl]
 
 namespace eval kick {
     variable codes {01 02 03 04 05 06 07 08 09 10 11 12 13 14 15}
@@ -189,11 +190,7 @@ proc kick::worst {differences} {
 
 proc kick::mean {values} {
     check_numbers $values
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    return [expr {$sum / [llength $values]}]
+    return [chain::mean $values]
 }
 
 # Memory and fixed part of a transition reached from both sides: {memory fixed}. The memory is half of
