@@ -37,12 +37,13 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=l23 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {taper toward the PDB driver} 1460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 100 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l26 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l27 sig_type=std_logic lab=PDX}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l29 sig_type=std_logic lab=VDD}
-T {PDB carries about 0.2 pF of latches, tail switches and wire} 1860 140 0 0 0.2 0.2 {}
+T {PDB carries about 0.2 pF of latches, tail switches and wire;
+hvt: off in power-down with VDD across it, and it leaks at 85 C} 1860 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l30 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l31 sig_type=std_logic lab=PDX}
@@ -181,7 +182,7 @@ C {devices/lab_pin.sym} 180 1900 0 0 {name=l127 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 220 1930 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1900 0 0 {name=l129 sig_type=std_logic lab=VSS}
 T {drives the delay line and the strobe gate} 260 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=M31 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1900 0 0 {name=M31 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1930 0 0 {name=l130 sig_type=std_logic lab=CKE}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l131 sig_type=std_logic lab=GCLKB}
 C {devices/lab_pin.sym} 620 1870 0 0 {name=l132 sig_type=std_logic lab=VDD}
@@ -265,7 +266,7 @@ C {devices/lab_pin.sym} 1380 2500 0 0 {name=l183 sig_type=std_logic lab=DLY}
 C {devices/lab_pin.sym} 1420 2530 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 2500 0 0 {name=l185 sig_type=std_logic lab=VSS}
 T {slow input at the rail} 1460 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2500 0 0 {name=M45 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 2500 0 0 {name=M45 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2530 0 0 {name=l186 sig_type=std_logic lab=STB}
 C {devices/lab_pin.sym} 1780 2500 0 0 {name=l187 sig_type=std_logic lab=STBB}
 C {devices/lab_pin.sym} 1820 2470 0 0 {name=l188 sig_type=std_logic lab=VDD}
@@ -313,7 +314,7 @@ C {devices/lab_pin.sym} 580 3000 0 0 {name=M61_g sig_type=std_logic lab=SPLIT}
 C {devices/lab_pin.sym} 620 3030 0 0 {name=M61_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 3000 0 0 {name=M61_k sig_type=std_logic lab=VSS}
 T {second stage, same as on the PHIB side} 660 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=M66 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 3000 0 0 {name=M66 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2970 0 0 {name=M66_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 3000 0 0 {name=M66_g sig_type=std_logic lab=SPLITB}
 C {devices/lab_pin.sym} 1020 3030 0 0 {name=M66_b sig_type=std_logic lab=PHIBX}
@@ -325,7 +326,7 @@ C {devices/lab_pin.sym} 1380 3000 0 0 {name=M67_g sig_type=std_logic lab=SPLITB}
 C {devices/lab_pin.sym} 1420 3030 0 0 {name=M67_b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 3000 0 0 {name=M67_k sig_type=std_logic lab=VSS}
 T {second stage, same as on the PHI side} 1460 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=M62 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 3200 0 0 {name=M62 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 3170 0 0 {name=M62_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 3200 0 0 {name=M62_g sig_type=std_logic lab=PHIX}
 C {devices/lab_pin.sym} 220 3230 0 0 {name=M62_b sig_type=std_logic lab=PHI}
