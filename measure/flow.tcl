@@ -6,8 +6,9 @@ namespace eval flow {
         slow sky130_fd_sc_hd__ss_n40C_1v60.lib
         fast sky130_fd_sc_hd__ff_100C_1v95.lib
     }
-    variable keys {corner setup_slack_ns hold_slack_ns slew_violations capacitance_violations antenna_violations
-        cells die_area_um2}
+    variable keys {corner setup_slack_ns hold_slack_ns slew_violations capacitance_violations fanout_violations
+        antenna_violations cells die_area_um2}
+    variable electrical_keys {slew_violations capacitance_violations fanout_violations}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -57,7 +58,7 @@ proc flow::read_figures {path} {
             error "$path: $key [dict get $figures $key] means no constrained path"
         }
     }
-    foreach key {slew_violations capacitance_violations antenna_violations cells} {
+    foreach key {slew_violations capacitance_violations fanout_violations antenna_violations cells} {
         if {![string is digit -strict [dict get $figures $key]]} {
             error "$path: $key is not a count"
         }
@@ -97,6 +98,21 @@ proc flow::drc_entries {path} {
         error "$path: not a DRC report of the detailed router"
     }
     return [regexp -all -line {^\s*violation type:} $text]
+}
+
+# Slew, capacitance and fanout violations summed over the corners
+proc flow::electrical {figures} {
+    variable electrical_keys
+    if {[dict size $figures] == 0} {
+        error "no corners"
+    }
+    set count 0
+    dict for {corner values} $figures {
+        foreach key $electrical_keys {
+            incr count [dict get $values $key]
+        }
+    }
+    return $count
 }
 
 proc flow::run {work} {
@@ -163,14 +179,10 @@ proc flow::run {work} {
     set slow [dict get $figures slow]
     set fast [dict get $figures fast]
     set antennas [dict get $slow antenna_violations]
-    set electrical 0
-    foreach corner [dict keys $figures] {
-        incr electrical [dict get $figures $corner slew_violations]
-        incr electrical [dict get $figures $corner capacitance_violations]
-    }
+    set electrical [electrical $figures]
     puts [format "setup_slack_ns = %.4f" [worst [list [dict get $slow setup_slack_ns] [dict get $fast setup_slack_ns]]]]
     puts [format "hold_slack_ns = %.4f" [worst [list [dict get $slow hold_slack_ns] [dict get $fast hold_slack_ns]]]]
-    puts [format "violations = %d" [expr {$drc + $antennas}]]
+    puts [format "violations = %d" [expr {$drc + $antennas + $electrical}]]
     foreach corner [dict keys $figures] {
         puts [format "setup_slack_%s_ns = %.4f" $corner [dict get $figures $corner setup_slack_ns]]
         puts [format "hold_slack_%s_ns = %.4f" $corner [dict get $figures $corner hold_slack_ns]]

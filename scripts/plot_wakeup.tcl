@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Plots PD, CLK, the output code and READY after the first release of the wake-up bench:
+# Plots PD, CLK, the registered output code and READY after the first release of the wake-up bench:
 # tclsh scripts/plot_wakeup.tcl CODES.TXT VDD STOP_NS PNG
 source [file join [file dirname [info script]] .. measure adc.tcl]
 
@@ -19,19 +19,38 @@ foreach name {time v(clk) v(pd) v(ready) v(d3) v(d2) v(d1) v(d0)} {
         adc::fail $message
     }
 }
-lassign $columns times clock pd ready d3 d2 d1 d0
+lassign $columns times clock pd ready
 
-# The code is drawn as a level, each bit taken at half the supply.
+# The code is drawn as the encoder registers it: D read 10 ns after each CLK edge, held until the next
+# read, as the benches read it. D's bits change a few hundred ps apart, so the raw bits show false codes
+# at a change (15 between 7 and 8).
 set stem [file rootname $png]
 set handle [open $stem.dat w]
-foreach t $times c $clock p $pd r $ready b3 $d3 b2 $d2 b1 $d1 b0 $d0 {
+foreach t $times c $clock p $pd r $ready {
     if {$t * 1e9 > $stop} {
         break
     }
-    set half [expr {$vdd / 2.0}]
-    set code [expr {8 * ($b3 > $half) + 4 * ($b2 > $half) + 2 * ($b1 > $half) + ($b0 > $half)}]
-    puts $handle [format "%.3f %.4f %.4f %.4f %d" [expr {$t * 1e9}] [expr {$c / $vdd}] [expr {$p / $vdd}] \
-        [expr {$r / $vdd}] $code]
+    puts $handle [format "%.3f %.4f %.4f %.4f" [expr {$t * 1e9}] [expr {$c / $vdd}] [expr {$p / $vdd}] \
+        [expr {$r / $vdd}]]
+}
+close $handle
+
+set read_delay 10e-9
+set edges [adc::rising_edges $times $clock [expr {$vdd / 2.0}]]
+if {[catch {set codes [adc::registered_codes $table $vdd $read_delay]} message]} {
+    adc::fail $message
+}
+if {[llength $codes] == 0} {
+    adc::fail "$path: no code registered"
+}
+set handle [open $stem.codes w]
+foreach edge $edges code $codes {
+    if {$code eq "" || ($edge + $read_delay) * 1e9 > $stop} {
+        break
+    }
+
+    # an unknown code (a bit between 20 and 80 % of the supply) is drawn below zero
+    puts $handle [format "%.3f %d" [expr {($edge + $read_delay) * 1e9}] [expr {$code < 0 ? -1 : $code}]]
 }
 close $handle
 
@@ -39,15 +58,15 @@ set handle [open $stem.gp w]
 puts $handle "set terminal pngcairo size 640,420 font ',9'
 set output '$png'
 set xlabel 'time (ns)'
-set ytics ('PD' 19, 'CLK' 17, 'READY' 15, 0, 4, 8, 12)
-set yrange \[-0.5:20.5\]
+set ytics ('PD' 19, 'CLK' 17, 'READY' 15, 'x' -1, 0, 4, 8, 12)
+set yrange \[-1.5:20.5\]
 set key off
 set label 'code' at graph 0.01, first 13
 plot '$stem.dat' using 1:(\$3 + 18.5) with lines lw 1 lc rgb '#c0504d', \\
      '' using 1:(\$2 + 16.5) with lines lw 1 lc rgb '#999999', \\
      '' using 1:(\$4 + 14.5) with lines lw 2 lc rgb '#2e7d32', \\
-     '' using 1:5 with steps lw 2 lc rgb '#1f4e9a'"
+     '$stem.codes' using 1:2 with steps lw 2 lc rgb '#1f4e9a'"
 close $handle
 exec gnuplot $stem.gp
-file delete $stem.dat $stem.gp
+file delete $stem.dat $stem.codes $stem.gp
 puts "wrote $png"

@@ -51,6 +51,24 @@ test flow-worst-empty {no corner fails} -body {
     flow::worst {}
 } -returnCodes error -result {no values}
 
+# electrical violations
+
+test flow-electrical-every-key {slew, capacitance and fanout counts of both corners add up} -body {
+    flow::electrical {
+        slow {slew_violations 1 capacitance_violations 0 fanout_violations 4 antenna_violations 7}
+        fast {slew_violations 0 capacitance_violations 2 fanout_violations 0 antenna_violations 7}
+    }
+} -result 7
+
+test flow-electrical-clean {a clean corner pair counts nothing} -body {
+    flow::electrical [dict create slow [flow::read_figures [flow_case figures_known.txt]] \
+        fast [flow::read_figures [flow_case figures_known.txt]]]
+} -result 0
+
+test flow-electrical-none {no corners fails} -body {
+    flow::electrical {}
+} -returnCodes error -result {no corners}
+
 # routing violations
 
 test flow-route-last-count {the router's last count is taken} -body {
