@@ -95,8 +95,7 @@ front end's memory. The rows after R16 are the ones this design answers so far.
        1.98 V, 85 C, so "no VDD current in power-down" could not hold.
      - minor
      - Budget of 1 uA for the clock gate inside the 5 uA power-down limit.
-     - powerdown bench; ``clkgen`` bench prints its own power-down current (1.77 uA at ff with the switch
-       drivers, open)
+     - powerdown bench; ``clkgen`` bench prints its own power-down current (0.371 uA at ff after R28)
    * - R12
      - No bench measured latch offset. A latch drawn small for speed and energy with 40 mV sigma refers
        10 mV to the input through an array gain of 4, so adjacent crossings differ by about 14 mV sigma and
@@ -335,3 +334,19 @@ front end's memory. The rows after R16 are the ones this design answers so far.
      - Nothing was added to VH (sampler_tau 0.750 ns at ss). The encoder stays on transistors in func, wakeup,
        power and powerdown, and the README records the CI time.
      - sampler bench; README
+   * - R28
+     - The clock gate drew 1.77 uA in power-down at ff against its 1 uA budget. Five pfets with VDD across them
+       leaked 1.71 uA of it, the PHI pull-up alone 0.94 uA.
+     - blocks clock_gate_powerdown
+     - pfet_01v8_hvt on the PHI, PHIBX, STB, CKE and PDB pull-ups. None of them drives a sampling edge. The STB
+       pull-up's change moves the strobe by 0.03 to 0.06 ns.
+     - clock_gate_powerdown (clkgen bench, 0.371 uA at ff); powerdown (0.683 uA at ff); strobe_delay. The
+       clkgen bench on the old clock generator reads 1.77 uA and fails the row.
+   * - R31
+     - The flow timed its own routed netlist while the converter benches simulate the Yosys netlist, and
+       flow.violations did not count slew, capacitance or fanout violations.
+     - minor
+     - flow.violations adds the slew, capacitance and fanout violations of both corners to the router's DRC
+       and antenna counts. The datasheet names the netlist of each logic figure.
+     - flow bench (0 violations of each kind, ``make flow`` of 2026-12-24). With a scratch SDC that sets a
+       maximum fanout of 2, the slow corner counts 21 fanout violations, so the figure reaches the row.

@@ -60,7 +60,7 @@ where "ext" means the drawn array extracted and every other block its schematic:
 | wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 4 | 5 | 3 |
 | wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 4, 10 | 3, 10 |
 | power | power.power_mw | <= 2.0 mW | ext | 1.011 | | |
-| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 2.07 |
+| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 2.07 (0.683 sch on 58ad2c5) |
 | sine | sine.max_error_lsb | <= 1 LSB | ext | 1 | 1 | 1 |
 | sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.44 | 3.19 | 3.60 |
 | dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
@@ -80,7 +80,7 @@ where "ext" means the drawn array extracted and every other block its schematic:
 | kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | 0.487 | 0.251 | 0.699 |
 | sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-4.31** (ss, 1.98 V) | | |
 | sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+7.10** (ff, 1.62 V) | | |
-| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | **1.77** |
+| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | 0.371 (clkgen bench on 58ad2c5; 1.77 in the CI run) |
 
 The tyrwin configuration ends SIGNOFF OPEN: 45 of its 48 spec items pass and the three in bold stand in
 `signoff/pending` with their attempts. Its three planted faults (latch 7's inputs swapped, caught by

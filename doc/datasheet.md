@@ -68,14 +68,18 @@ and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 |---|---|---|---|
 | Sampling instant | CLK rising edge | | |
 | Input setup, inside the window, before the sampling edge (after an input anywhere from 0 V to VDD) | 7 ns | 7 ns | 7 ns |
-| Strobe STB after the CLK edge | 3.37 ns | 4.75 ns | 2.65 ns |
+| Strobe STB after the CLK edge | 3.40 ns | 4.81 ns | 2.69 ns |
 | Latch and SR decision after STB, 1 mV at the latch | 0.87 ns | 2.24 ns | 0.59 ns |
 | D and READY | registered on the next rising edge | | |
 | Latency | one cycle: the sample of edge n is on D after edge n+1 | | |
 
-The strobe and decision times are from the clkgen and latch block benches (schematic). The encoder's routed
-netlist has 8.12 ns of setup slack and 0.18 ns of hold slack with these inputs at the slow and fast libraries
-and a 5 % derate (flow bench).
+The strobe delays are from the clkgen block bench (signoff sim of 2026-12-24 on commit 58ad2c5, schematic), and
+the decision times from the latch block bench (schematic). Two gate netlists of the encoder are in use. The slack
+figures are for the flow's own routed netlist (86 instances, with its clock tree and port buffers), which has
+8.12 ns of setup slack and 0.18 ns of hold slack with these inputs at the slow and fast libraries and a 5 % derate
+(`make flow` of 2026-12-24 on commit c16b026). The hold slack is a flip-flop to flip-flop path in the READY
+synchroniser. Every converter bench simulates the Yosys netlist instead (74 cells, no clock tree), so the
+converter figures carry no wire delay of the encoder.
 
 VIN may change at any time in the track phase, but a step must end at least 7 ns before the sampling edge.
 The recovery bench (`make recovery`, signoff sim of 2026-12-24 on the extracted array, other blocks schematic,
@@ -144,15 +148,19 @@ figure in bold misses its limit and is listed under open items.
 | Track time constant | 500 Ohm source | 0.661 ns | 0.750 ns | 0.686 ns | 0.8 ns | ext |
 | Acquisition time | step from 0 V or VDD to 0.900 V, VH within 4 mV | 4.03 ns | 4.49 ns | 4.59 ns | | ext |
 | Hold feedthrough | VIN step in hold | 8.9 % | 9.1 % | 8.6 % | | ext |
-| Strobe delay | after CLK rise | 3.37 ns | 4.75 ns | 2.65 ns | 2 to 5.5 ns | sch |
+| Strobe delay | after CLK rise | 3.40 ns | 4.81 ns | 2.69 ns | 2 to 5.5 ns | sch |
 | Latch decision | 1 mV, after STB, at -40, 27 and 85 C | 0.90 to 0.91 ns | 1.70 to 2.25 ns | 0.55 to 0.62 ns | 3 ns | sch |
 | Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 61.6 to 68.7 fJ | 46.5 to 51.3 fJ | 81.2 to 91.3 fJ | 100 fJ | sch |
 | Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.3 mV | 11.9 mV | 12.9 mV | 15 mV | sch |
 | Power | VDD, REFH and REFL at 50 MS/s | 1.011 mW | | | 2.0 mW | ext |
-| Power-down current | PD high, CLK running, 85 C | | | 2.07 uA | 5 uA | ext |
-| Clock generator current in power-down | the same | | | **1.77 uA** | 1 uA budget | sch |
+| Power-down current | PD high, CLK running, 85 C | | | 0.683 uA | 5 uA | sch |
+| Clock generator current in power-down | the same | | | 0.371 uA | 1 uA budget | sch |
 | Bias loop gain peak | with the eight tails | -8.20 dB | -7.72 dB | -8.44 dB | -2 dB | sch |
 | Start-up release margin, I(MPW) / I(MNX) | at -40, 27 and 85 C | 0.115 to 0.082 | 0.079 to 0.058 | 0.150 to 0.102 | 0.5 | sch |
+
+The two power-down rows are from bench runs on commit 58ad2c5, after the clock generator's five pull-ups that
+are off in power-down became high-threshold devices: the clkgen block bench and the powerdown bench at ff
+(signoff sim of 2026-12-24, schematic throughout). Before the change the CI run read 1.77 uA and 2.07 uA (ext).
 
 The power at tt splits into 0.994 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
 are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.31 mV (ss, 1.98 V) and +7.10 mV (ff,
@@ -264,7 +272,6 @@ none is eased.
 |---|---|---|---|
 | sampler_pedestal_high | +7.10 mV at ff and 1.62 V, -3.70 mV at ss and 1.98 V, -2.82 mV at ss and 1.62 V | +-2.5 mV | the switch charge scales with the supply; three dummy sizings leave at least 4.2 mV over the range |
 | sampler_pedestal_low | -4.31 mV at ss and 1.98 V | +-2.5 mV | the same; within it at every corner's own supply |
-| clock_gate_powerdown | 1.77 uA at ff | 1 uA budget | the sampler switch drivers leak at 85 C; the converter's power-down row (2.07 uA against 5 uA) is met |
 
 At the crossing of fast transistors, 1.62 V and 85 C (outside CI), the track time constant reads 0.896 ns against
 0.8 ns, and a level set 7 ns before its edge after a sample at VDD reads one code high (VH 9.1 mV high). The

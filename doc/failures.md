@@ -149,12 +149,16 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
 
 - **Strobe delay 6.8 ns at tt.** The four delay inverters had L = 2 um. With L = 1.3 um the delay is 2.6 to
   4.7 ns over the corners.
-- **Clock generator power-down current 1.77 uA at ff, still open** against its 1 uA budget. The switch
-  drivers sized for 250 fF leak at 85 C. Three attempts are recorded in `signoff/pending`: L = 0.25 um on the
-  four output devices (1.13 uA), L = 0.25 um on the whole splitter (0.89 uA, but the pedestal reached
-  -3.5 mV at tt and -3.1 mV at ff), and L = 0.5 um on the two output devices that are off in power-down with
-  the inner stages at 0.25 um (0.89 uA, pedestal near +30 mV at ff). The converter's power-down row
-  (5 uA at ff) is met with the leaking drivers.
+- **Clock generator power-down current 1.77 uA at ff** against its 1 uA budget. The switch drivers sized
+  for 250 fF leak at 85 C. Three longer-channel attempts failed: L = 0.25 um on the four output devices
+  (1.13 uA), L = 0.25 um on the whole splitter (0.89 uA, but the pedestal reached -3.5 mV at tt and -3.1 mV
+  at ff), and L = 0.5 um on the two output devices that are off in power-down (0.89 uA, pedestal near +30 mV
+  at ff). An operating point in power-down at ff, 85 C, 1.98 V with CLK high and low showed five pfets with
+  VDD across them carrying 1.71 uA of the 1.85 uA: the PHI pull-up (0.94 uA), the PHIBX and STB pull-ups
+  (0.24 uA each), PDB's (0.15 uA) and CKE's (0.14 uA). Fix: pfet_01v8_hvt on those five, none of which drives
+  a sampling edge. The clkgen bench reads 0.371 uA at ff and the strobe 3.40 / 4.81 / 2.69 ns at tt / ss / ff
+  (was 3.37 / 4.75 / 2.65 ns), and the powerdown bench 0.683 uA at ff (signoff sim of 2026-12-24 on commit
+  58ad2c5, schematic).
 
 ## Bias generator
 
