@@ -158,10 +158,20 @@ datasheet-plots:
 recovery: all
 	signoff sim crossings/tyrwin_crossings.toml recovery --corner tt,ss,ff,ff_hot_low -j 4 --out $(BUILD)/recovery
 
-# inputs outside the window and the conversion after each, at tt, ss and ff, for the datasheet
+# inputs outside the window and a conversion at each end and the middle after each, for the datasheet
 .PHONY: overrange
 overrange: all
-	signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff -j 3 --out $(BUILD)/overrange
+	signoff sim crossings/tyrwin_crossings.toml overrange --corner tt,ss,ff,ff_hot_low -j 2 --out $(BUILD)/overrange
+
+# input-referred noise estimate from .noise, each term and the total at crossings 8 and 1
+.PHONY: noise
+noise: all
+	signoff sim crossings/tyrwin_crossings.toml noise --corner tt,ss,ff -j 2 --out $(BUILD)/noise
+
+# READY's edge and the codes after PD releases from 10 ns before to 5 ns after a clock edge
+.PHONY: pd-setup
+pd-setup: all
+	signoff sim crossings/tyrwin_crossings.toml pd_setup --corner tt,ss,ff -j 2 --out $(BUILD)/pd_setup
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 # Decks of the command benches: built around the sign-off's header and netlist, run in the run folder
 
 namespace eval deck {
-    namespace export fail read_file write_file assemble simulate figure
+    namespace export fail read_file write_file assemble simulate figure require
     variable program deck
 }
 
@@ -9,6 +9,16 @@ proc deck::fail {message} {
     variable program
     puts stderr "$program: $message"
     exit 1
+}
+
+# every variable in NAMES set by signoff
+proc deck::require {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            fail "$name is not set"
+        }
+    }
 }
 
 proc deck::read_file {path} {

@@ -4,16 +4,16 @@ source [file join [file dirname [info script]] adc.tcl]
 namespace eval overrange {}
 
 # Pairs {outside inside} of conversions, each {vin code}. An outside input must give the end code on its
-# side, and the next conversion its ideal code. Returns the furthest outside input below and above the
-# window up to which, going outwards, every pair was right, as {low high errors}; a side with no right pair
-# gives the window's own end.
+# side, and the next conversion its ideal code. An outside level may start several pairs, and counts as
+# reached only when all of them are right. Returns the furthest outside input below and above the window up
+# to which, going outwards, every level was reached, as {low high errors}; a side with no reached level gives
+# the window's own end.
 proc overrange::limits {pairs} {
     set low $adc::refl
     set high [expr {$adc::refl + 16 * $adc::lsb}]
-    set low_broken 0
-    set high_broken 0
     set errors 0
-    foreach pair [lsort -real -index {0 0} $pairs] {
+    set reached [dict create]
+    foreach pair $pairs {
         lassign $pair outside inside
         lassign $outside vout code_out
         lassign $inside vin code_in
@@ -21,25 +21,30 @@ proc overrange::limits {pairs} {
         if {!$right} {
             incr errors
         }
-        if {$vout > $high} {
-            if {!$right} {
-                set high_broken 1
-            } elseif {!$high_broken} {
-                set high_reached $vout
-            }
+        set key [format %.6f $vout]
+        if {![dict exists $reached $key]} {
+            dict set reached $key 1
+        }
+        if {!$right} {
+            dict set reached $key 0
         }
     }
-    foreach pair [lsort -real -decreasing -index {0 0} $pairs] {
-        lassign $pair outside inside
-        lassign $outside vout code_out
-        lassign $inside vin code_in
-        set right [expr {$code_out == [adc::ideal_code $vout] && $code_in == [adc::ideal_code $vin]}]
-        if {$vout < $low} {
-            if {!$right} {
-                set low_broken 1
-            } elseif {!$low_broken} {
-                set low_reached $vout
+
+    # each side from the window outwards, stopping at its first broken level
+    foreach key [lsort -real [dict keys $reached]] {
+        if {$key > $high} {
+            if {![dict get $reached $key]} {
+                break
             }
+            set high_reached $key
+        }
+    }
+    foreach key [lsort -real -decreasing [dict keys $reached]] {
+        if {$key < $low} {
+            if {![dict get $reached $key]} {
+                break
+            }
+            set low_reached $key
         }
     }
     if {[info exists low_reached]} {
@@ -48,7 +53,7 @@ proc overrange::limits {pairs} {
     if {[info exists high_reached]} {
         set high $high_reached
     }
-    return [list $low $high $errors]
+    return [list [expr {double($low)}] [expr {double($high)}] $errors]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

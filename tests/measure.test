@@ -234,4 +234,15 @@ test overrange-none-right {no right pair on a side gives the window's end} -body
     overrange::limits {{{1.2 15} {0.796 0}} {{0.5 0} {1.004 13}}}
 } -match near -result {0.772 1.028 2}
 
+test overrange-shared-level {one wrong pair of three from the same level breaks that level, in either order} -body {
+    concat [overrange::limits {{{1.2 15} {0.796 1}} {{1.98 15} {0.796 1}} {{1.98 15} {0.908 8}} {{1.98 15} {1.004 13}}
+        {{2.38 15} {0.908 8}} {{0.5 0} {1.004 14}}}] \
+        [overrange::limits {{{1.98 15} {1.004 13}} {{1.98 15} {0.908 8}} {{1.98 15} {0.796 1}} {{1.2 15} {0.796 1}}
+        {{2.38 15} {0.908 8}} {{0.5 0} {1.004 14}}}]
+} -match near -result {0.5 1.2 1 0.5 1.2 1}
+
+test overrange-shared-level-right {three right pairs from the same level reach it} -body {
+    overrange::limits {{{-0.2 0} {0.796 1}} {{-0.2 0} {0.908 8}} {{-0.2 0} {1.004 14}} {{1.2 15} {0.908 8}}}
+} -match near -result {-0.2 1.2 0}
+
 cleanupTests
