@@ -104,6 +104,10 @@ The chain row was also run once over 200 samples at tt outside CI (`make chain-2
 0.446 LSB, and the figure of each of the six blocks of 30 samples lies between 0.405 and 0.493 LSB (median
 0.433), so one 30-sample run scatters by about +-0.045 LSB.
 
+The flow bench's violations figure adds the detailed router's DRC count, the antenna count and the slew,
+capacitance and fanout violations at both libraries. Its slack figures are for the flow's own routed netlist
+(86 instances with its clock tree and port buffers), while every converter bench simulates the Yosys netlist.
+
 The real-number model (model/tyrwin_model.sv) takes its transitions from the array's DC sweep, its pedestal
 from a sampler deck and its wake-up time from the start-up deck, all at the corner it runs at. The model
 bench then runs its own transistor ramp through the fifteen SR outputs, with the encoder's input buffer on each
@@ -127,7 +131,9 @@ from the CI run's benches by `make datasheet-plots`.
     make flow              # the encoder through the stock OpenROAD flow, into build/flow
     make model-records     # the model's long records (PARAMS=FILE, else nominal parameters)
     make model-records-tt  # the same with the parameters that the model bench takes at tt
-    make overrange         # inputs outside the window at tt, ss and ff, for the datasheet
+    make overrange         # inputs outside the window, then both window ends and the middle, at tt, ss, ff and ff at 1.62 V
+    make noise             # input-referred noise estimate from .noise (hold capacitor, array, latch) at tt, ss and ff
+    make pd-setup          # READY's edge and the codes after PD releases at several phases of CLK, at tt, ss and ff
     make recovery          # a level set 7 and 5 ns before its edge after 0 V or VDD, at tt, ss, ff and ff at 1.62 V
     make array-wiring      # each array output's capacitance and P-N coupling from the extraction, into doc/array_wiring.md
     make crossings         # block benches at the crossings of the ranges
