@@ -2,7 +2,9 @@
 
 * measure/noise.tcl writes the gate and drain levels (.param gate, drain) that the front end's operating point
 * gives at the crossing. The devices are tyrwin_latch's XM1 to XM3, and the drains are held at their
-* precharge level, where the strobe finds them.
+* precharge level, where the strobe finds them. The latch is dynamic, so this is a small-signal estimate at
+* one instant: the drain sources are the measurement, not a stand-in for the latch, and the falling drains,
+* the regeneration and the cross-coupled devices' own noise are left out.
 
 * .noise fails under KLU, which the sign-off header selects, so this deck goes back to Sparse.
 .option sparse

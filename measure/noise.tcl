@@ -1,4 +1,8 @@
 # Input-referred noise estimate from .noise: tclsh measure/noise.tcl FRONT.SP LATCH.SP
+# ngspice has no periodic noise analysis, so every figure here is an estimate. The hold capacitor's term is
+# VH's whole noise in track, the array's is its own output noise over the gain at the crossing, and the
+# latch's is its input pair's density at the start of the strobe through the integration window, over the
+# same gain.
 source [file join [file dirname [info script]] adc.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 
