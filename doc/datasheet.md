@@ -68,6 +68,7 @@ and capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 |---|---|---|---|
 | Sampling instant | CLK rising edge | | |
 | Input setup, inside the window, before the sampling edge (after an input anywhere from 0 V to VDD) | 7 ns | 7 ns | 7 ns |
+| PD release before a rising CLK edge, for READY on the tenth edge | 0.5 ns | 0.5 ns | 0.5 ns |
 | Strobe STB after the CLK edge | 3.40 ns | 4.81 ns | 2.69 ns |
 | Latch and SR decision after STB, 1 mV at the latch | 0.87 ns | 2.24 ns | 0.59 ns |
 | D and READY | registered on the next rising edge | | |
@@ -102,6 +103,14 @@ While PD is high, D and READY are 0, the thermometer is cleared and the clock ge
 clock. When PD falls, the bias settles within about 50 ns, the first valid code is on D a few cycles later,
 and READY rises on the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the
 count in the same way.
+
+PD's release must come at least 0.5 ns before a rising CLK edge for READY to rise on the tenth edge after it.
+A release 0.2 ns before the edge gives READY on the eleventh edge at tt, ss and ff, because the clock gate
+does not pass that edge's pulse, so the count starts one cycle later. Releases 0.2, 1 and 5 ns after an edge
+give READY on the tenth edge after the release, and every code from the fifth edge on was right in every case.
+These are from the pd-setup bench (benches/pd_setup.sp, `make pd-setup`, signoff sim of 2026-12-24 on commit
+450dccd, extracted array, encoder as transistors, 0.908 V), which releases PD 10, 5, 3, 2, 1, 0.5 and 0.2 ns
+before an edge and 0.2, 1 and 5 ns after one.
 
 ![Wake-up at tt](wakeup_tt.png)
 
@@ -139,6 +148,7 @@ figure in bold misses its limit and is listed under open items.
 | Smallest array gain | at the fifteen crossings | 9.08 | 8.28 | 9.54 | 4 | ext |
 | Crossing offset sigma | 30 fixed-seed samples, each crossing | 1.05 to 1.81 mV | | | 4 mV (stretch 2.5) | sch |
 | Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.467 LSB | | 0.443 LSB | 0.5 LSB | sch |
+| Transition noise, estimate | crossing 8, input-referred, rms | 0.201 mV (0.013 LSB) | 0.171 mV (0.011 LSB) | 0.231 mV (0.014 LSB) | | ext |
 | Transition against DC crossing, in held VH | kick and settling after half-window steps, both sides | 0.487 mV | 0.251 mV | 0.699 mV | 1 mV | ext |
 | Memory of transitions 1, 8 and 15 | half the difference of the two sides | 0.04 mV at most | 0.04 mV at most | 0.08 mV at most | | ext |
 | Transition 8 after a sample at 0 V / at VDD | input set 5 ns before the edge, in held VH | +0.36 / -1.11 mV | +0.12 / -1.38 mV | -0.30 / -1.13 mV | | ext |
@@ -161,6 +171,15 @@ figure in bold misses its limit and is listed under open items.
 The two power-down rows are from bench runs on commit 58ad2c5, after the clock generator's five pull-ups that
 are off in power-down became high-threshold devices: the clkgen block bench and the powerdown bench at ff
 (signoff sim of 2026-12-24, schematic throughout). Before the change the CI run read 1.77 uA and 2.07 uA (ext).
+
+The transition noise is an estimate from ngspice's .noise analysis (noise bench, `make noise`, signoff sim of
+2026-12-24 on commit 450dccd), since a clocked converter has no small-signal noise of its own there. It adds
+three terms in power: the hold capacitor's kT/C (0.101 / 0.087 / 0.117 mV at tt / ss / ff, from VH's noise in
+track with 405 / 430 / 362 fF on VH), the array's own output noise at the crossing divided by its gain (0.141 /
+0.127 / 0.156 mV) and the latch's input pair integrated over its integration time of 327 / 712 / 221 ps and
+divided by the array gain (0.102 / 0.076 / 0.124 mV). Crossing 1 reads within 0.006 mV of crossing 8. The
+latch term leaves out the regeneration, the cross-coupled devices and flicker noise below 1 kHz. The noise is
+a tenth of the mismatch figures above, so a die's transitions are set by its mismatch.
 
 The power at tt splits into 0.994 mW from VDD, 0.066 mW from REFH and -0.049 mW from REFL. The pedestal rows
 are also run at 1.62, 1.8 and 1.98 V at every corner, where they reach -4.31 mV (ss, 1.98 V) and +7.10 mV (ff,
@@ -187,22 +206,30 @@ edge at any corner, and the held voltage at the strobe stays within 2.44 mV (tt)
 
 ## Inputs outside the window
 
-Each input outside the window gives code 0 or 15. The conversion after it is right when the next level is set
-at least 7 ns before its sampling edge at tt, ss and ff, as shown for inputs from 0 V to VDD.
+Each input outside the window gives code 0 or 15. After inputs from -0.4 V to VDD + 0.4 V, the next conversion
+inside the window was right in every case run at tt, ss and ff with 12 ns of setup, and with 7 ns of setup
+after inputs from 0 V to VDD. At fast transistors, 1.62 V and 85 C it is not: a level one code below the window
+top can read one code high after an input of 1.5 V or more.
 
 | Run | Conditions | tt | ss | ff | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|
 | Recovery bench, 7 ns of setup | 0.2 V, 0 V or VDD, then a level 8 mV inside the window | 5 of 5 | 5 of 5 | 5 of 5 | 4 of 5 |
 | Recovery bench, 5 ns of setup | the same | 5 of 5 | 4 of 5 | 5 of 5 | 3 of 5 |
-| Overrange bench, 12 ns of setup | -0.4 V to VDD + 0.4 V, then a mid-code level at the far end | 10 of 10 | 10 of 10 | 10 of 10 | not run |
+| Overrange bench, 12 ns of setup | ten inputs from -0.4 V to VDD + 0.4 V, each followed by 0.796, 0.908 and 1.004 V | 30 of 30 | 30 of 30 | 30 of 30 | 26 of 30 |
 
 The recovery bench (benches/recovery.sp, `make recovery`) ran on 2026-12-24 on the tree of commit 40e7fca with
-the bench added, and the overrange bench (benches/overrange.sp, `make overrange`) on the working tree of commit
-5345d04, before the latch's equalizer and the new bias. Both take the extracted array, every other block's
-schematic and the encoder in Icarus. The wrong cases at ss and at the hot, low-supply crossing come from VH,
-which is 8.3 mV short (ss) or 9.1 to 19.3 mV high (ff, 1.62 V) at the strobe; in each of them the code is the
-right code of the held value. Inputs beyond the supplies were not run on the present circuit, and the junction
-current that such an input draws through the switch was not measured.
+the bench added. The overrange bench (benches/overrange.sp, `make overrange`) ran on 2026-12-24 on commit
+450dccd. Both take the extracted array, every other block's schematic and the encoder in Icarus.
+
+The four wrong cases of the overrange bench read 1.004 V as code 15 after inputs of 1.5, 1.62, 1.82 and 2.02 V,
+with VH 9.6 to 11.7 mV high at the strobe against 5.4 to 5.8 mV after a low input. The extra 3.8 to 6.3 mV
+grows with the input and comes from the array. After a high input the pairs' input devices are deep in triode,
+and when VH falls back the common source of pair 1 undershoots and is still recovering at the sampling edge,
+drawing charge from VH through the gates. A scratch copy whose array took its input from an ideal copy of VH
+lost the difference, while tying the sampler's pfet wells to VDD or holding VBN ideal did not. The wrong cases of
+the recovery bench at that corner come from the sampler's pedestal at the window top instead. In every wrong
+case the code is the right code of the held value. The junction current that an input beyond the supplies
+draws through the switch was not measured.
 
 ## Bias over supply and temperature
 
