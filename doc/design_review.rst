@@ -350,3 +350,38 @@ front end's memory. The rows after R16 are the ones this design answers so far.
        and antenna counts. The datasheet names the netlist of each logic figure.
      - flow bench (0 violations of each kind, ``make flow`` of 2026-12-24). With a scratch SDC that sets a
        maximum fanout of 2, the slow corner counts 21 fanout violations, so the figure reaches the row.
+   * - R27, W8
+     - The pedestal at the window ends moves 11 to 27 mV for each volt of supply, because the nfet switch's
+       charge on VH grows with the supply and the edge speed while the lvt dummy's does not.
+     - blocks the pedestal rows
+     - Not on main yet. Charge shares were measured from two widths of each dummy at tt, ss and ff at 1.62 and
+       1.98 V: the nfet's share of a same-size dummy's charge rises from 0.54 (ss, 1.62 V) to 0.86 (ff) and the
+       pfet's from 0.41 to 0.59. A first cut with regular-threshold dummies, the pfet dummy split between lvt and
+       regular devices near its 32 um, reads 2.2 to 2.8 mV/V at 0.900 V and -3.49 to +2.62 mV at the ends, on an
+       unmerged branch.
+     - ``signoff/pending`` rows sampler_pedestal_low, sampler_pedestal_high and pedestal_supply_slope. The new
+       slope and drift rows fail the present sampler (-13.6 mV/V at ff, +3.58 mV drift at tt).
+   * - R29, R30
+     - model_agreement cannot fail for a wrong model, and the model's strobe delay is fixed.
+     - the row carries no evidence
+     - Not on main yet. The datasheet's model section still describes the ramp comparison.
+     - ``signoff/pending`` row model_fine
+   * - R32
+     - The datasheet gave no noise figure.
+     - minor
+     - An estimate from .noise: the hold capacitor's kT/C, the array at crossings 8 and 1 referred through its
+       gain, and the latch's input pair over its integration time referred through the gain. 0.17 to 0.23 mV rms
+       (0.011 to 0.014 LSB) at tt, ss and ff.
+     - noise bench (``make noise``, outside CI); tests/noise.test
+   * - Held-out cases
+     - A conversion inside the window after an input above the supply read a code low at ss, and a PD release a
+       fraction of a nanosecond before CLK gave READY on the eleventh edge.
+     - contradicts the datasheet
+     - The overrange bench follows each of its ten outside inputs by 0.796, 0.908 and 1.004 V. At tt, ss and ff
+       all 30 read right on commit 450dccd; at ff, 1.62 V, 85 C four read a code high, from the array's
+       recovery (not mended). The pd-setup bench releases PD at ten phases of CLK: 0.5 ns of setup gives READY
+       on the tenth edge at every corner, 0.2 ns the eleventh. The overrange bench's old reading of an outside
+       level counted a level as reached when one of its pairs was right; it now needs all of them, and a test
+       case shows the old reading pass a wrong pair.
+     - ``make overrange``, ``make pd-setup`` (outside CI); tests/measure.test; ``signoff/pending`` row
+       crossing_ff_hot_low_overrange

@@ -31,6 +31,14 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   track time constant at 0.827 ns at ss. Those loads were taken back, and kick_settling stands in the pending
   list.
 
+- **One code high after a high input at ff, 1.62 V, 85 C, not fixed.** The overrange bench (2026-12-24, commit
+  450dccd, extracted array) read 1.004 V as code 15 after inputs of 1.5 V or more, with 12 ns of setup. The
+  pairs' input devices are deep in triode for such an input, and when VH falls back the common source of pair 1
+  undershoots and is still recovering at the sampling edge, so it pulls 3.8 to 6.3 mV of charge onto VH through
+  the gates. An ideal copy of VH on the array's input removed it in a scratch copy; the sampler's wells and VBN
+  are not the cause. It needs the array's input devices kept out of deep triode above the window, with the
+  layout redone.
+
 ## Array layout
 
 - **Schematic refused by LVS.** The estimated wire loads (CW) of the array count as ideal elements. They were
@@ -159,6 +167,11 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   a sampling edge. The clkgen bench reads 0.371 uA at ff and the strobe 3.40 / 4.81 / 2.69 ns at tt / ss / ff
   (was 3.37 / 4.75 / 2.65 ns), and the powerdown bench 0.683 uA at ff (signoff sim of 2026-12-24 on commit
   58ad2c5, schematic).
+
+- **READY one edge late after a PD release 0.2 ns before CLK.** The clock gate does not pass the pulse of
+  an edge that comes 0.2 ns after PD falls, so CKE's first edge comes a cycle later and READY rises on the
+  eleventh edge at tt, ss and ff (pd-setup bench, 2026-12-24, commit 450dccd). At 0.5 ns it passes. The
+  datasheet gives PD's release a setup time of 0.5 ns to CLK instead of a change to the gate.
 
 ## Bias generator
 
