@@ -50,19 +50,18 @@ whole cycle, so they are the encoder's thermometer register.
 ## Results
 
 doc/datasheet.md describes the converter for its users and gives every figure. In short, from a clean-clone run
-of `.ci/run` on commit 40e7fca (`make check` with an empty HOME, 67 minutes on 8 cores, about 16,600 CPU-s of ngspice
-analysis time in the tyrwin configuration's benches; two short recovery runs at low priority shared the machine for half an hour),
-where "ext" means the drawn array extracted and every other block its schematic:
+of `.ci/run` on commit 3d39322 (`make check` with an empty HOME, 82 minutes on 8 cores; helper simulations at
+low priority shared the machine for its first half hour), where "ext" means the drawn array extracted and every other block its schematic:
 
 | Row | Figure | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | 16 | 16 |
 | wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 4 | 5 | 3 |
-| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 3, 10 | 4, 10 | 3, 10 |
+| wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 2, 10 | 4, 10 | 3, 10 |
 | power | power.power_mw | <= 2.0 mW | ext | 1.011 | | |
-| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 2.07 (0.683 sch on 58ad2c5) |
+| powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 0.683 |
 | sine | sine.max_error_lsb | <= 1 LSB | ext | 1 | 1 | 1 |
-| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.44 | 3.19 | 3.60 |
+| sine_margin (project) | sine.vh_error_mv | <= 10 mV | ext | 2.93 | 4.64 | 3.92 |
 | dnl | ramp.dnl_max_lsb | <= 0.5 LSB | ext | 0.125 | 0.125 | 0.125 |
 | offset_sigma_01 to _15 | offset.os01 to os15 | <= 4 mV (stretch 2.5) | sch | 1.05 to 1.81 | | |
 | model_agreement | model.max_error_lsb | <= 0.3 LSB | ext | 0.125 | 0.125 | 0.125 |
@@ -73,16 +72,16 @@ where "ext" means the drawn array extracted and every other block its schematic:
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0 | RTL in the model | 0, 0 | | |
 | flow_setup, flow_hold, flow_violations | flow.* | >= 0 ns, >= 0 ns, 0 | routed encoder | 8.12, 0.18, 0 | | |
 | array_crossing, array_gain (project) | array.err_max_mv, gain_min | <= 2 mV, >= 4 | ext | 0.80, 9.08 | 1.53, 8.28 | 1.18, 9.54 |
-| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.661 | 0.750 | 0.686 |
-| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.467 | | 0.443 |
+| sampler_tau (project) | sampler.tau_ns | <= 0.8 ns | ext | 0.671 | 0.767 | 0.669 |
+| chain_dnl (project) | offset.chain_dnl_lsb | <= 0.5 LSB, mean + 3 sigma | sch | 0.425 (worst of tt and ff) | | |
 | latch_decision, latch_energy (project) | at -40, 27 and 85 C | <= 3 ns, <= 100 fJ | sch | worst 2.25 ns (ss, -40 C), 91.3 fJ (ff, 85 C) | | |
-| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.27 | 11.92 | 12.93 |
-| kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | 0.487 | 0.251 | 0.699 |
-| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-4.31** (ss, 1.98 V) | | |
-| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+7.10** (ff, 1.62 V) | | |
-| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | 0.371 (clkgen bench on 58ad2c5; 1.77 in the CI run) |
+| latch_offset_sigma (project) | latch_offset.offset_mv | <= 15 mV | sch | 12.37 to 14.18 (14.18 at ff) | | |
+| kick_settling (project) | kick.error_max_mv | <= 1 mV | ext | 0.485 | 0.266 | 0.699 |
+| sampler_pedestal_low (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **-5.06** (ss, 1.98 V) | | |
+| sampler_pedestal_high (project) | at 1.62 / 1.8 / 1.98 V | +-2.5 mV | ext | worst **+7.07** (ff, 1.62 V), -4.50 (ss) | | |
+| clock_gate_powerdown (project) | clkgen.idd_pd_ua | <= 1 uA | sch | | | 0.371 (1.77 before the high-threshold pull-ups) |
 
-The tyrwin configuration ends SIGNOFF OPEN: 45 of its 48 spec items pass and the three in bold stand in
+The tyrwin configuration ends SIGNOFF OPEN: 46 of its 48 spec items pass and the two in bold stand in
 `signoff/pending` with their attempts. Its three planted faults (latch 7's inputs swapped, caught by
 function_tt; the ladder's top half unit mislabelled, caught by array_crossing; a wrong index in the encoder's
 majority of three, caught by logic_bench) are caught. `signoff run signoff/tyrwin_array.toml` ends SIGNOFF
@@ -200,7 +199,7 @@ the DC crossings over both sides and leaves the full-scale steps out. The sample
 acquisition time of a step from 0 V and from VDD to 0.900 V through 500 Ohm in track, the time until VH
 stays within 4 mV of its value 59.5 ns after the step.
 
-CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit 40e7fca (ngspice's analysis time,
+CPU seconds of each bench run in the clean-clone run of `.ci/run` on commit 40e7fca, before this change (ngspice's analysis time,
 from `tclsh scripts/cpu_times.tcl`; the command benches print their own). The whole run took 67 minutes (4,064 s)
 on 8 cores, of which the tyrwin configuration's spec check took 61 minutes and its faults 6; two recovery runs
 at low priority shared the machine for about 30 minutes of it. The kick bench grew from about 520 to about

@@ -114,14 +114,14 @@ before an edge and 0.2, 1 and 5 ns after one.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The figures are from the clean-clone `.ci/run` of commit 40e7fca (`signoff run signoff/tyrwin.toml`), with the
+The figures are from the clean-clone `.ci/run` of commit 3d39322 (`signoff run signoff/tyrwin.toml`), with the
 array extracted, every other block its schematic and the encoder as transistors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 4 | 5 | 3 |
 | Edge from which READY is high | 10 | 10 | 10 |
-| Cycles after a one-period PD pulse in conversion | 3 | 4 | 3 |
+| Cycles after a one-period PD pulse in conversion | 2 | 4 | 3 |
 | Edge after that pulse from which READY is high | 10 | 10 | 10 |
 | Bias within 2 % of its final current after PD falls (limit 100 ns) | 53.8 ns | 69.6 ns | 42.5 ns |
 
@@ -129,7 +129,7 @@ The picture is the wake-up bench at tt of that run (`make datasheet-plots`, scri
 
 ## Electrical characteristics
 
-Every figure is from the clean-clone `.ci/run` of commit 40e7fca (`signoff run signoff/tyrwin.toml`). "ext" means the drawn array extracted with capacitance only and every other block its
+Every figure is from the clean-clone `.ci/run` of commit 3d39322 (`signoff run signoff/tyrwin.toml`), unless the row or a note names another run. "ext" means the drawn array extracted with capacitance only and every other block its
 schematic with estimated wire loads; "sch" means the schematic throughout. The func, wakeup, power and powerdown
 benches simulate the encoder as transistors, and the sine and ramp benches take the same gates in Icarus. A
 figure in bold misses its limit and is listed under open items.
@@ -142,35 +142,37 @@ figure in bold misses its limit and is listed under open items.
 | DNL, worst | 2 mV ramp, step quantisation included | 0.125 LSB | 0.125 LSB | 0.125 LSB | 0.5 LSB | ext |
 | INL, worst | 2 mV ramp | 0.063 LSB | 0.063 LSB | 0.063 LSB | | ext |
 | Largest code error | 6.5 MHz full-window sine, 100 conversions | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ext |
-| VH at the strobe less VIN at its edge | the same sine | 2.44 mV | 3.19 mV | 3.60 mV | 10 mV | ext |
+| VH at the strobe less VIN at its edge | the same sine | 2.93 mV | 4.64 mV | 3.92 mV | 10 mV | ext |
 | Largest crossing error | DC sweep of ladder and array, no mismatch | 0.80 mV | 1.53 mV | 1.18 mV | 2 mV | ext |
 | Tail current and output common mode | mean of the eight tails, crossing 8 | 47.0 uA, 1.125 V | 32.4 uA, 1.113 V | 65.3 uA, 1.139 V | | ext |
 | Smallest array gain | at the fifteen crossings | 9.08 | 8.28 | 9.54 | 4 | ext |
 | Crossing offset sigma | 30 fixed-seed samples, each crossing | 1.05 to 1.81 mV | | | 4 mV (stretch 2.5) | sch |
-| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.467 LSB | | 0.443 LSB | 0.5 LSB | sch |
+| Chain DNL, mean + 3 sigma | array and latch mismatch, 30 samples | 0.425 LSB, worst of tt and ff | | | 0.5 LSB | sch |
 | Transition noise, estimate | crossing 8, input-referred, rms | 0.201 mV (0.013 LSB) | 0.171 mV (0.011 LSB) | 0.231 mV (0.014 LSB) | | ext |
-| Transition against DC crossing, in held VH | kick and settling after half-window steps, both sides | 0.487 mV | 0.251 mV | 0.699 mV | 1 mV | ext |
+| Transition against DC crossing, in held VH | kick and settling after half-window steps, both sides | 0.485 mV | 0.266 mV | 0.699 mV | 1 mV | ext |
 | Memory of transitions 1, 8 and 15 | half the difference of the two sides | 0.04 mV at most | 0.04 mV at most | 0.08 mV at most | | ext |
 | Transition 8 after a sample at 0 V / at VDD | input set 5 ns before the edge, in held VH | +0.36 / -1.11 mV | +0.12 / -1.38 mV | -0.30 / -1.13 mV | | ext |
 | VH's fall in the 0.3 ns after the strobe | largest, mean | 6.2, 4.9 mV | 5.1, 3.7 mV | 7.0, 5.7 mV | | ext |
-| Pedestal at 0.772 V | at the corner's own supply | -0.47 mV | +1.27 mV | -2.29 mV | 2.5 mV | ext |
-| Pedestal at 1.028 V | at the corner's own supply | +0.32 mV | **-2.82 mV** | +2.04 mV | 2.5 mV | ext |
-| Track time constant | 500 Ohm source | 0.661 ns | 0.750 ns | 0.686 ns | 0.8 ns | ext |
+| Pedestal at 0.772 V | at the corner's own supply | -0.88 mV | +0.67 mV | -2.25 mV | 2.5 mV | ext |
+| Pedestal at 1.028 V | at the corner's own supply | -0.34 mV | **-4.38 mV** | +2.05 mV | 2.5 mV | ext |
+| Track time constant | 500 Ohm source | 0.671 ns | 0.767 ns | 0.669 ns | 0.8 ns | ext |
 | Acquisition time | step from 0 V or VDD to 0.900 V, VH within 4 mV | 4.03 ns | 4.49 ns | 4.59 ns | | ext |
 | Hold feedthrough | VIN step in hold | 8.9 % | 9.1 % | 8.6 % | | ext |
 | Strobe delay | after CLK rise | 3.40 ns | 4.81 ns | 2.69 ns | 2 to 5.5 ns | sch |
 | Latch decision | 1 mV, after STB, at -40, 27 and 85 C | 0.90 to 0.91 ns | 1.70 to 2.25 ns | 0.55 to 0.62 ns | 3 ns | sch |
 | Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 61.6 to 68.7 fJ | 46.5 to 51.3 fJ | 81.2 to 91.3 fJ | 100 fJ | sch |
-| Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.3 mV | 11.9 mV | 12.9 mV | 15 mV | sch |
+| Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.4 to 14.2 mV, 14.2 at ff | | | 15 mV | sch |
 | Power | VDD, REFH and REFL at 50 MS/s | 1.011 mW | | | 2.0 mW | ext |
-| Power-down current | PD high, CLK running, 85 C | | | 0.683 uA | 5 uA | sch |
+| Power-down current | PD high, CLK running, 85 C | | | 0.683 uA | 5 uA | ext |
 | Clock generator current in power-down | the same | | | 0.371 uA | 1 uA budget | sch |
 | Bias loop gain peak | with the eight tails | -8.20 dB | -7.72 dB | -8.44 dB | -2 dB | sch |
 | Start-up release margin, I(MPW) / I(MNX) | at -40, 27 and 85 C | 0.115 to 0.082 | 0.079 to 0.058 | 0.150 to 0.102 | 0.5 | sch |
 
-The two power-down rows are from bench runs on commit 58ad2c5, after the clock generator's five pull-ups that
-are off in power-down became high-threshold devices: the clkgen block bench and the powerdown bench at ff
-(signoff sim of 2026-12-24, schematic throughout). Before the change the CI run read 1.77 uA and 2.07 uA (ext).
+The clock generator's five pull-ups that are off in power-down are high-threshold devices since commit 58ad2c5.
+Before that the CI run of 40e7fca read 1.77 uA for the clock generator and 2.07 uA for the converter in
+power-down. The same change moved the pedestal at 1.028 V at ss from -2.82 to -4.38 mV, the latch offset sigma
+at ff from 12.9 to 14.2 mV and the sine's VH error at ss from 3.19 to 4.64 mV, which the review's clkgen bench
+had not shown; the cause is not yet separated.
 
 The transition noise is an estimate from ngspice's .noise analysis (noise bench, `make noise`, signoff sim of
 2026-12-24 on commit 450dccd), since a clocked converter has no small-signal noise of its own there. It adds
@@ -193,7 +195,7 @@ the mean plus three sigma, and blocks of 30 samples give 0.405 to 0.493 LSB.
 The ramp bench steps VIN by 2 mV from 0.760 V, one conversion a step, and places each transition midway
 between the two steps either side of it. Every DNL
 and INL figure is a whole number of 2 mV steps (0.125 LSB), and the worst DNL is one step at every corner. The
-plot is the ramp at tt of the CI run of commit 40e7fca (scripts/plot_ramp.tcl).
+plot is the ramp at tt of the CI run of commit 3d39322 (scripts/plot_ramp.tcl).
 
 ## Sine
 
@@ -202,7 +204,7 @@ plot is the ramp at tt of the CI run of commit 40e7fca (scripts/plot_ramp.tcl).
 The sine bench converts 100 samples of a 6.5 MHz sine across the full window (13 cycles in 100 samples, so
 every sample falls at a new phase). No code is more than 1 LSB from the ideal code of the input at its sampling
 edge at any corner, and the held voltage at the strobe stays within 2.44 mV (tt), 3.19 mV (ss) and 3.60 mV
-(ff) of VIN at the edge (CI run of commit 40e7fca). The plot is the run at tt (scripts/plot_codes.tcl).
+(ff) of VIN at the edge (CI run of commit 40e7fca; 2.93 / 4.64 / 3.92 mV in the CI run of 3d39322). The plot is the run at tt of 3d39322 (scripts/plot_codes.tcl).
 
 ## Inputs outside the window
 
