@@ -244,11 +244,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         fail "usage: kick.tcl SWEEP.SP TRANSIENT.SP"
     }
     lassign $argv sweep_template transient_template
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-        if {![info exists env($name)]} {
-            fail "$name is not set"
-        }
-    }
+    require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
     set fixture [file normalize benches/converter_cosim.inc]
     set encoder [file normalize build/encoder/tyrwin_encoder_cosim.spice]
     foreach path [list $fixture $encoder] {

@@ -19,11 +19,7 @@ if {[llength $argv] != 4} {
     fail "usage: model.tcl ARRAY.SP SAMPLER.SP STARTUP.SP RAMP.SP"
 }
 lassign $argv array_template sampler_template startup_template ramp_template
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREFL SIGNOFF_VREFH SIGNOFF_FCLK} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
+require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREFL SIGNOFF_VREFH SIGNOFF_FCLK}
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set lsb [expr {($env(SIGNOFF_VREFH) - $env(SIGNOFF_VREFL)) / 16.0}]

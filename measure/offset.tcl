@@ -8,11 +8,7 @@ if {[llength $argv] != 2} {
     fail "usage: offset.tcl SWEEP.SP LATCH.SP"
 }
 lassign $argv sweep_template latch_template
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREFL SIGNOFF_VREFH} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
-}
+require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREFL SIGNOFF_VREFH}
 set dir $env(SIGNOFF_DIR)
 
 # The offset rows are the array's schematic with its mismatch, so the bench brings the array's own netlist
