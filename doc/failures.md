@@ -167,6 +167,10 @@ Each failure met while building TYRWIN, with its cause and the fix. Figures are 
   a sampling edge. The clkgen bench reads 0.371 uA at ff and the strobe 3.40 / 4.81 / 2.69 ns at tt / ss / ff
   (was 3.37 / 4.75 / 2.65 ns), and the powerdown bench 0.683 uA at ff (signoff sim of 2026-12-24 on commit
   58ad2c5, schematic).
+- **The high-threshold pull-ups moved the pedestal, not fixed.** In the CI run of 3d39322 the pedestal at
+  1.028 V at ss went from -2.82 to -4.38 mV and at 0.772 V, ss, 1.98 V from -4.31 to -5.06 mV, and the latch
+  offset sigma at ff from 12.9 to 14.2 mV (limit 15). None of the five devices drives a sampling edge, so the
+  path is probably their gate load on the splitter and STB drivers. No saved-node run has separated it yet.
 
 - **READY one edge late after a PD release 0.2 ns before CLK.** The clock gate does not pass the pulse of
   an edge that comes 0.2 ns after PD falls, so CKE's first edge comes a cycle later and READY rises on the
