@@ -56,7 +56,7 @@ low priority shared the machine for its first half hour), where "ext" means the 
 | Row | Figure | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|---|
 | function_tt, function | func.levels_correct | 16 of 16 | ext | 16 | 16 | 16 |
-| wakeup | wakeup.cycles | <= 10 (stretch 5) | ext | 4 | 5 | 3 |
+| wakeup | wakeup.cycles, PD released 4.9 ns before a rising CLK edge; a release later in the cycle can add one | <= 10 (stretch 5) | ext | 4 | 5 | 3 |
 | wakeup_pulse, wakeup_pulse_ready (project) | wakeup.pulse_cycles, pulse_ready_edge | <= 10, edge 10 | ext | 2, 10 | 4, 10 | 3, 10 |
 | power | power.power_mw | <= 2.0 mW | ext | 1.011 | | |
 | powerdown | powerdown.idd_ua | <= 5 uA | ext | | | 0.683 |

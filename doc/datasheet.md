@@ -100,9 +100,11 @@ track lag.
 ## Power-down and wake-up
 
 While PD is high, D and READY are 0, the thermometer is cleared and the clock generator stops every internal
-clock. When PD falls, the bias settles within about 50 ns, the first valid code is on D a few cycles later,
-and READY rises on the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the
-count in the same way.
+clock. The ladder is not switched by PD: it draws the same current from REFH to REFL while PD is high (about
+64 uA, under Operating conditions), two orders of magnitude above the power-down current from VDD. When PD
+falls, the bias settles within about 50 ns, the first valid code is on D a few cycles later, and READY rises on
+the tenth rising CLK edge. A PD pulse of one period in the middle of conversion restarts the count in the same
+way.
 
 PD's release must come at least 0.5 ns before a rising CLK edge for READY to rise on the tenth edge after it.
 A release 0.2 ns before the edge gives READY on the eleventh edge at tt, ss and ff, because the clock gate
@@ -119,7 +121,7 @@ array extracted, every other block its schematic and the encoder as transistors.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Cycles from PD release to the first of 20 settled codes of 0.908 V (limit 10, stretch 5) | 4 | 5 | 3 |
+| Cycles from PD release, 4.9 ns before a rising CLK edge, to the first of 20 settled codes of 0.908 V (limit 10, stretch 5); a release later in the cycle can add one cycle, see the pd-setup paragraph above | 4 | 5 | 3 |
 | Edge from which READY is high | 10 | 10 | 10 |
 | Cycles after a one-period PD pulse in conversion | 2 | 4 | 3 |
 | Edge after that pulse from which READY is high | 10 | 10 | 10 |
@@ -163,7 +165,7 @@ figure in bold misses its limit and is listed under open items.
 | Latch energy | one conversion, encoder buffer on Q, at -40, 27 and 85 C | 61.6 to 68.7 fJ | 46.5 to 51.3 fJ | 81.2 to 91.3 fJ | 100 fJ | sch |
 | Latch offset sigma | 30 samples, common mode VDD - 0.75 V | 12.4 to 14.2 mV, 14.2 at ff | | | 15 mV | sch |
 | Power | VDD, REFH and REFL at 50 MS/s | 1.011 mW | | | 2.0 mW | ext |
-| Power-down current | PD high, CLK running, 85 C | | | 0.683 uA | 5 uA | ext |
+| Power-down current | from VDD, PD high, CLK running, 85 C | | | 0.683 uA | 5 uA | ext |
 | Clock generator current in power-down | the same | | | 0.371 uA | 1 uA budget | sch |
 | Bias loop gain peak | with the eight tails | -8.20 dB | -7.72 dB | -8.44 dB | -2 dB | sch |
 | Start-up release margin, I(MPW) / I(MNX) | at -40, 27 and 85 C | 0.115 to 0.082 | 0.079 to 0.058 | 0.150 to 0.102 | 0.5 | sch |
@@ -193,8 +195,8 @@ the mean plus three sigma, and blocks of 30 samples give 0.405 to 0.493 LSB.
 ![Transfer curve, DNL and INL from the ramp at tt](ramp_tt.png)
 
 The ramp bench steps VIN by 2 mV from 0.760 V, one conversion a step, and places each transition midway
-between the two steps either side of it. Every DNL
-and INL figure is a whole number of 2 mV steps (0.125 LSB), and the worst DNL is one step at every corner. The
+between the two steps either side of it. Every DNL figure is a whole number of 2 mV steps (0.125 LSB), and the
+worst DNL is one step at every corner. On that grid an INL figure is an odd number of millivolts. The
 plot is the ramp at tt of the CI run of commit 3d39322 (scripts/plot_ramp.tcl).
 
 ## Sine
