@@ -142,7 +142,7 @@ figure in bold misses its limit and is listed under open items.
 | Window | REFL to REFH | 0.772 to 1.028 V | | | | |
 | Mid-code levels converted right | 16 levels, two conversions each | 16 | 16 | 16 | 16 | ext |
 | DNL, worst | 2 mV ramp, step quantisation included | 0.125 LSB | 0.125 LSB | 0.125 LSB | 0.5 LSB | ext |
-| INL, worst | 2 mV ramp | 0.063 LSB | 0.063 LSB | 0.063 LSB | | ext |
+| INL, worst | 2 mV ramp, each transition against 0.772 V + k x 16 mV, so offset and gain error are included (clean-clone `.ci/run` of commit ccb4076) | 0.063 LSB | 0.312 LSB | 0.188 LSB | | ext |
 | Largest code error | 6.5 MHz full-window sine, 100 conversions | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ext |
 | VH at the strobe less VIN at its edge | the same sine | 2.93 mV | 4.64 mV | 3.92 mV | 10 mV | ext |
 | Largest crossing error | DC sweep of ladder and array, no mismatch | 0.80 mV | 1.53 mV | 1.18 mV | 2 mV | ext |
