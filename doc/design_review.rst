@@ -386,8 +386,8 @@ front end's memory. The rows after R16 are the ones this design answers so far.
      - ``make overrange``, ``make pd-setup`` (outside CI); tests/measure.test; ``signoff/pending`` row
        crossing_ff_hot_low_overrange
    * - Datasheet
-     - INL read 0.063 LSB at every corner; the wake-up count left out PD's release phase; power-down current left
-       out the ladder.
+     - INL read 0.063 LSB at every corner; wake-up count omitted PD's release phase; power-down current omitted
+       the ladder.
      - contradicts the datasheet
-     - INL from the ramp bench; phase and ladder current stated.
-     - ramp bench (CI)
+     - INL from the ramp; phase and ladder stated.
+     - ramp bench (CI), pd-setup bench, ladder schematic
